@@ -1,0 +1,79 @@
+.subckt bostra_clkgen VDDA VSSA CLK PH1 PH1E PH2 PH2E STROBE CLKD
+
+* clock input
+XMCI1N CLKB CLK VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+XMCI1P CLKB CLK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCI2N CLKP CLKB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCI2P CLKP CLKB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* phase 1 branch
+XMNAA A1 CLKP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNAB A1 G2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNAC A1 CLKP NAM VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNAD NAM G2 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XME1AN E1B A1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XME1AP E1B A1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XME1BN PH1E E1B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two top switches
+XME1BP PH1E E1B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* the second pair lags PH1E by a few ns, so the top plate always opens before the bottom plates
+XMP1AN PH1B PH1E VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow on purpose, lags PH1E
+XMP1AP PH1B PH1E VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMP1BN PH1 PH1B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 24 blocks and the reset gate
+XMP1BP PH1 PH1B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* phase 1 gap delay
+XMG1AN G1S PH1 VSSA VSSA sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved, sets the non-overlap gap
+XMG1AP G1S PH1 VDDA VDDA sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCG1 G1S VSSA cap_cmim w=8u l=8u $ 100 fF, about 30 ns with the 10 um devices
+XMG1BN G1 G1S VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long l limits crowbar on the slow edge
+XMG1BP G1 G1S VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* phase 2 branch
+XMNBA A2 CLKB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNBB A2 G1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNBC A2 CLKB NBM VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNBD NBM G1 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XME2AN E2B A2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XME2AP E2B A2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XME2BN PH2E E2B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two top switches
+XME2BP PH2E E2B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2AN PH2B PH2E VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow on purpose, lags PH2E
+XMP2AP PH2B PH2E VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMP2BN PH2 PH2B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the phase 2 bus switches
+XMP2BP PH2 PH2B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* phase 2 gap delay
+XMG2AN G2S PH2 VSSA VSSA sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved, sets the non-overlap gap
+XMG2AP G2S PH2 VDDA VDDA sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCG2 G2S VSSA cap_cmim w=8u l=8u $ 100 fF
+XMG2BN G2 G2S VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG2BP G2 G2S VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* strobe, one gap after PH2 opens
+XMSTN STROBE G2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ high through phase 1
+XMSTP STROBE G2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* logic clock delay
+* four 20 um devices in series charge 0.8 pF, so CLKD lags CLK by about 2 us (1 to 5 us over corners)
+XMDN1 CD1 CLKP DN1 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved delay stack
+XMDN2 DN1 CLKP DN2 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDN3 DN2 CLKP DN3 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDN4 DN3 CLKP VSSA VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDP1 CD1 CLKP DP1 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ wider than n for mobility
+XMDP2 DP1 CLKP DP2 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDP3 DP2 CLKP DP3 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDP4 DP3 CLKP VDDA VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCD CD1 VSSA cap_cmim w=23u l=23u $ 0.8 pF
+XMCD2N CD2 CD1 VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long l limits crowbar on the 2 us edge
+XMCD2P CD2 CD1 VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCD3N CD3 CD2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCD3P CD3 CD2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCD4N CLKD CD3 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the logic clock input
+XMCD4P CLKD CD3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
+XCW1 PH1 VSSA cparasitic c=60f
+XCW3 PH2 VSSA cparasitic c=30f
+XCW5 PH1E VSSA cparasitic c=20f
+XCW6 PH2E VSSA cparasitic c=20f
+.ends bostra_clkgen
