@@ -1,4 +1,4 @@
-.subckt bostra_clkgen VDDA VSSA CLK PH1 PH1E PH2 PH2E STROBE CLKD
+.subckt bostra_clkgen VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD
 
 * clock input
 XMCI1N CLKB CLK VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
@@ -73,7 +73,9 @@ XMCD4P CLKD CD3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 
 * estimated wire loads
 XCW1 PH1 VSSA cparasitic c=60f
+XCW2 PH1B VSSA cparasitic c=60f
 XCW3 PH2 VSSA cparasitic c=30f
+XCW4 PH2B VSSA cparasitic c=30f
 XCW5 PH1E VSSA cparasitic c=20f
 XCW6 PH2E VSSA cparasitic c=20f
 .ends bostra_clkgen

@@ -51,6 +51,12 @@ XMHAP QA SWAPB LINE_H VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XMHBN QB SWAPB LINE_H VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMHBP QB SWAPD LINE_H VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* transistor node capacitors
+* the phase edges kick the lines while the top plate floats, and without these 200 fF the diode nodes
+* are small enough that the npn13G2 model stops the transient with a timestep too small
+XCDA QA VSSA cap_cmim w=11.5u l=11.5u $ 200 fF
+XCDB QB VSSA cap_cmim w=11.5u l=11.5u
+
 * estimated wire loads
 XCWA QA VSSA cparasitic c=20f
 XCWB QB VSSA cparasitic c=20f

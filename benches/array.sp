@@ -1,0 +1,133 @@
+array: effective alpha ratio of the array and switches into the integrator, one BDWA cycle per bit value
+* the phase 2 configuration is held static, and the charge gain of LINE_H (delta-vbe units) and of LINE_Z (vbe units)
+* into the integrator is taken from a 10 kHz small-signal solve at each of the 12 pointer positions of each bit value
+.options method=gear reltol=1e-4 itl1=1000
+
+* block modes of the control logic
+* the pointer and the bit value are node voltages, so a step needs only an alter and a new operating point
+Vpointer pointer 0 0
+Vbit bit 0 1
+BDA0 d0 0 V={vdd}*(v(bit) > 0.5 ? ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 && (0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA1 d1 0 V={vdd}*(v(bit) > 0.5 ? ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 && (1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA2 d2 0 V={vdd}*(v(bit) > 0.5 ? ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 && (2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA3 d3 0 V={vdd}*(v(bit) > 0.5 ? ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 && (3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA4 d4 0 V={vdd}*(v(bit) > 0.5 ? ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 && (4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA5 d5 0 V={vdd}*(v(bit) > 0.5 ? ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 && (5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA6 d6 0 V={vdd}*(v(bit) > 0.5 ? ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 && (6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA7 d7 0 V={vdd}*(v(bit) > 0.5 ? ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 && (7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA8 d8 0 V={vdd}*(v(bit) > 0.5 ? ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 && (8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA9 d9 0 V={vdd}*(v(bit) > 0.5 ? ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 && (9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA10 d10 0 V={vdd}*(v(bit) > 0.5 ? ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 && (10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDA11 d11 0 V={vdd}*(v(bit) > 0.5 ? ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 && (11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 ? 1 : 0))
+BDB0 d12 0 V={vdd}*((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 && (0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB1 d13 0 V={vdd}*((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 && (1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB2 d14 0 V={vdd}*((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 && (2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB3 d15 0 V={vdd}*((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 && (3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB4 d16 0 V={vdd}*((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 && (4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB5 d17 0 V={vdd}*((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 && (5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB6 d18 0 V={vdd}*((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 && (6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB7 d19 0 V={vdd}*((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 && (7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB8 d20 0 V={vdd}*((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 && (8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB9 d21 0 V={vdd}*((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 && (9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB10 d22 0 V={vdd}*((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 && (10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BDB11 d23 0 V={vdd}*((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 && (11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 9.5 ? 1 : 0)
+BVA0 v0 0 V={vdd}*((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA1 v1 0 V={vdd}*((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA2 v2 0 V={vdd}*((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA3 v3 0 V={vdd}*((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA4 v4 0 V={vdd}*((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA5 v5 0 V={vdd}*((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA6 v6 0 V={vdd}*((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA7 v7 0 V={vdd}*((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA8 v8 0 V={vdd}*((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA9 v9 0 V={vdd}*((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA10 v10 0 V={vdd}*((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVA11 v11 0 V={vdd}*((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 0.5 ? 1 : 0)
+BVB0 v12 0 V={vdd}*(v(bit) > 0.5 ? ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB1 v13 0 V={vdd}*(v(bit) > 0.5 ? ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB2 v14 0 V={vdd}*(v(bit) > 0.5 ? ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB3 v15 0 V={vdd}*(v(bit) > 0.5 ? ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB4 v16 0 V={vdd}*(v(bit) > 0.5 ? ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB5 v17 0 V={vdd}*(v(bit) > 0.5 ? ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB6 v18 0 V={vdd}*(v(bit) > 0.5 ? ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB7 v19 0 V={vdd}*(v(bit) > 0.5 ? ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB8 v20 0 V={vdd}*(v(bit) > 0.5 ? ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB9 v21 0 V={vdd}*(v(bit) > 0.5 ? ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB10 v22 0 V={vdd}*(v(bit) > 0.5 ? ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BVB11 v23 0 V={vdd}*(v(bit) > 0.5 ? ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+
+* supply, phases and bias
+Vdda vdda 0 {vdd}
+Vph1 ph1 0 0
+Vph1e ph1e 0 0
+Vph2 ph2 0 {vdd}
+Vph1b ph1b 0 {vdd}
+Vph2b ph2b 0 0
+Vph2e ph2e 0 {vdd}
+Vrst rst 0 0
+Vchop chop 0 0
+Biota iota 0 I=50n*(temper+273.15)/300.15
+Rota iota 0 100g
+Vcm vcm_src 0 0.4
+Rcm vcm_src vcm 2meg
+
+* core lines, with the diode impedances of the core
+Bline_l line_l_src 0 V=0.571 - 1.85e-3*temper
+Bline_h line_h_src 0 V=0.571 - 1.85e-3*temper + 0.043*(temper + 273.15)/273.15
+Vac_l line_l_src line_l_ac dc 0 ac 0
+Vac_h line_h_src line_h_ac dc 0 ac 0
+Vac_z 0 line_z_ac dc 0 ac 0
+Rline_l line_l_ac line_l 600k
+Rline_h line_h_ac line_h 100k
+Rline_z line_z_ac line_z 20
+
+* device under test
+Xarray vdda 0 top line_l line_h line_z ph1b ph2 ph2b d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
++ v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 v18 v19 v20 v21 v22 v23 bostra_array
+Xsc vdda 0 top vcm sump sumn inp inn outp outn vop von ph1 ph1e ph2e rst chop bostra_sc
+Xota vdda 0 inp inn outp outn vcm iota bostra_ota
+* 1 Gohm across each cint sets the summing nodes at dc and is common to both gains
+Rdc_p sump von 1g
+Rdc_n sumn vop 1g
+
+.control
+* gains are summed in a plot of their own, because every ac run opens a new plot
+setplot new
+set sums = $curplot
+let ratio = vector(2)
+let index = 0
+foreach bitvalue 0 1
+  let sum_delta = 0
+  let sum_vbe = 0
+  foreach pointer 0 1 2 3 4 5 6 7 8 9 10 11
+    alter vbit dc = $bitvalue
+    alter vpointer dc = $pointer
+    alter @vac_h[acmag] = 1
+    alter @vac_z[acmag] = 0
+    ac lin 1 10k 10k
+    let gain = mag(v(vop) - v(von))
+    set delta_plot = $curplot
+    alter @vac_h[acmag] = 0
+    alter @vac_z[acmag] = 1
+    ac lin 1 10k 10k
+    let gain = mag(v(vop) - v(von))
+    set vbe_plot = $curplot
+    setplot $sums
+    let sum_delta = sum_delta + {$delta_plot}.gain
+    let sum_vbe = sum_vbe + {$vbe_plot}.gain
+  end
+  let ratio[index] = sum_delta/sum_vbe
+  let index = index + 1
+end
+let ratio_bit0 = ratio[0]
+let ratio_bit1 = ratio[1]
+let error_bit0_pct = 100*(ratio_bit0/12 - 1)
+let error_bit1_pct = 100*(ratio_bit1/9 - 1)
+let alpha_error_pct = max(abs(error_bit0_pct), abs(error_bit1_pct))
+echo "ratio_bit0 = $&ratio_bit0"
+echo "ratio_bit1 = $&ratio_bit1"
+echo "error_bit0_pct = $&error_bit0_pct"
+echo "error_bit1_pct = $&error_bit1_pct"
+echo "alpha_error_pct = $&alpha_error_pct"
+.endc
+.end
