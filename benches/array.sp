@@ -91,43 +91,24 @@ Rdc_p sump von 1g
 Rdc_n sumn vop 1g
 
 .control
-* gains are summed in a plot of their own, because every ac run opens a new plot
-setplot new
-set sums = $curplot
-let ratio = vector(2)
-let index = 0
+* the figures are computed by the post script from this table
+echo "bit pointer delta vbe" > gains.txt
 foreach bitvalue 0 1
-  let sum_delta = 0
-  let sum_vbe = 0
   foreach pointer 0 1 2 3 4 5 6 7 8 9 10 11
     alter vbit dc = $bitvalue
     alter vpointer dc = $pointer
     alter @vac_h[acmag] = 1
     alter @vac_z[acmag] = 0
     ac lin 1 10k 10k
-    let gain = mag(v(vop) - v(von))
+    let delta = mag(v(vop) - v(von))
     set delta_plot = $curplot
     alter @vac_h[acmag] = 0
     alter @vac_z[acmag] = 1
     ac lin 1 10k 10k
-    let gain = mag(v(vop) - v(von))
-    set vbe_plot = $curplot
-    setplot $sums
-    let sum_delta = sum_delta + {$delta_plot}.gain
-    let sum_vbe = sum_vbe + {$vbe_plot}.gain
+    let vbe = mag(v(vop) - v(von))
+    let delta = {$delta_plot}.delta
+    echo "$bitvalue $pointer $&delta $&vbe" >> gains.txt
   end
-  let ratio[index] = sum_delta/sum_vbe
-  let index = index + 1
 end
-let ratio_bit0 = ratio[0]
-let ratio_bit1 = ratio[1]
-let error_bit0_pct = 100*(ratio_bit0/12 - 1)
-let error_bit1_pct = 100*(ratio_bit1/9 - 1)
-let alpha_error_pct = max(abs(error_bit0_pct), abs(error_bit1_pct))
-echo "ratio_bit0 = $&ratio_bit0"
-echo "ratio_bit1 = $&ratio_bit1"
-echo "error_bit0_pct = $&error_bit0_pct"
-echo "error_bit1_pct = $&error_bit1_pct"
-echo "alpha_error_pct = $&alpha_error_pct"
 .endc
 .end

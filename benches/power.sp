@@ -1,24 +1,18 @@
 power: analog supply power of the whole circuit while converting, transistors
-.options method=gear reltol=1e-3 itl1=1000
+* 0.1 fF on every node (a thousand times below any real node) and a 10 pA abstol, because the npn13G2 model
+* otherwise stops the transient at switching edges with a timestep too small
+.options method=gear reltol=1e-3 itl1=1000 abstol=1e-11 cshunt=1e-16
 .param ten=10u len1=1 len0=0
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 .include $ROOT/benches/harness.inc
 
 .control
-save v(clk) v(vdda) i(vdda) v(rst) v(done)
+save v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 1u 4.4m 0 5u
 rusage totaltime
-let halfv = 0.5*v(vdda)[length(v(vdda))-1]
-
-* mean over the 16 cycles of the first conversion
-meas tran treset when v(rst)=halfv fall=1
-let tstart = floor(treset/125e-6)*125e-6
-let tend = tstart + 16*125e-6
-meas tran ivdda avg i(vdda) from=$&tstart to=$&tend
-let analog_power_uw = -ivdda*halfv*2e6
-let analog_current_na = -ivdda*1e9
-echo "analog_power_uw = $&analog_power_uw"
-echo "analog_current_na = $&analog_current_na"
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc
 .end

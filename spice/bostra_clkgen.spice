@@ -49,9 +49,13 @@ XCG2 G2S VSSA cap_cmim w=8u l=8u $ 100 fF
 XMG2BN G2 G2S VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMG2BP G2 G2S VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* strobe, one gap after PH2 opens
-XMSTN STROBE G2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ high through phase 1
-XMSTP STROBE G2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* strobe window
+* STROBE opens one gap after PH2 opens and closes when the logic clock delay node passes about a third of the
+* supply, roughly 1 us later, so the comparator output changes once a cycle while the analog side is quiet
+XMSTA STROBE TRIPN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSTB STROBE G2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSTC STROBE TRIPN STM VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMSTD STM G2 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * logic clock delay
 * four 20 um devices in series charge 0.8 pF, so CLKD lags CLK by about 2 us (1 to 5 us over corners)
@@ -64,6 +68,10 @@ XMDP2 DP1 CLKP DP2 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=
 XMDP3 DP2 CLKP DP3 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDP4 DP3 CLKP VDDA VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCD CD1 VSSA cap_cmim w=23u l=23u $ 0.8 pF
+XMTRN TRIP CD1 VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong n, trips near a third of the supply
+XMTRP TRIP CD1 VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak p, limits crowbar on the slow edge
+XMTIN TRIPN TRIP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTIP TRIPN TRIP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMCD2N CD2 CD1 VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long l limits crowbar on the 2 us edge
 XMCD2P CD2 CD1 VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMCD3N CD3 CD2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

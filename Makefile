@@ -1,0 +1,24 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/rtl.mk
+
+.PHONY: all setup conversion test signoff clean
+
+all: cosim
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# one 256-cycle conversion at 37 C on the typical corner, about an hour of cpu
+conversion: setup cosim
+	signoff sim signoff/bostra.toml conv --corner tt
+
+test: setup cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup cosim
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the specification, the plan and the locked limits. A second set of cases was raised later against the same plan. Each row below is a failing case that held for the plan, the fix now in the design, and the bench or run that covers it. Rows whose part is not built yet say so, and their rule is carried in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Idle blocks floated on the summing node in phase 2, so the common-mode charge on SUMP differed from the fixed dummy by bit value (about -2.9 LSB at mu' = 0.5) and floating plates picked up switch charge and leakage.
+     - serious
+     - Every idle block has its own switch to LINE_L (``bostra_array_switch``), TOP carries all 120 units in every cycle, and the dummy on SUMN is 120 units of the same cell with the same top switches.
+     - ``conv`` and ``clip`` (code against the ideal code of the sampled core voltages), ``array`` (charge gain of each bit value over a BDWA cycle)
+   * - The swap crossbar carried the bias current, so every sampled delta-VBE was high by 6 I_u R_on (about 7.6 mV, 20 C before trim).
+     - serious
+     - Each unit source is steered directly to transistor A or B (``bostra_core_source``), and the crossbar between the transistors and LINE_L and LINE_H only senses.
+     - ``core`` (each line against its transistor node in both swap states, row ``core_line_error``); ``supply_shift`` once the model exists
+   * - The first conversion after EN ran on a bias still starting, about 2 C off.
+     - serious
+     - ``bostra_ctrl`` holds int_rst for 16 cycles (2 ms) after rst_n or en rises, and done pulses only after a complete conversion.
+     - ``clip`` (starts from a supply ramp with both integrating capacitors charged to a rail)
+   * - The integrator reset reopened in the phase 1 gap of cycle 1 and erased the charge of cycle 0 (-1.7 LSB at mu' = 0.5).
+     - moderate
+     - int_rst falls on the rising edge of CLKD inside phase 2 of cycle 0, and ``bostra_sc`` closes the reset only while PH1 is high.
+     - ``conv`` and ``clip``
+   * - CODE/256 was biased and coarse, with up to one LSB of error and a 254/256 gain error.
+     - serious
+     - One reset per conversion, the chop carries the integrator state, CODE counts the ones of cycles 0 to len - 1, and mu' is read as (CODE - 0.5)/(len - 1).
+     - ``conv`` (figure ``code_error_lsb`` against 255 mu' + 0.5 from the sampled core voltages)
+   * - A bit value with an odd count left one unpaired swap, 0.27 C at 3 sigma with one npn13G2 instance per transistor.
+     - moderate
+     - Each transistor is ten npn13G2 instances.
+     - the model's per-instance mismatch draws (not built yet)
+   * - CI time did not close within 30 minutes on 8 cores.
+     - moderate
+     - ``bostra_ctrl`` takes a conversion length, ``clip`` and ``power`` run 16 cycles, and the array bench solves small-signal charge gains instead of a transient. The CPU time of every bench is measured in the README. The 256-cycle ``conv`` run is still about 45 CPU minutes, above the 20 minutes the plan allowed.
+     - CPU table in the README
+   * - The inaccuracy rows had no fixed code-to-temperature equation, so a model that decodes each corner with its own curve would hide a slope error (0.32 C at 25 C for VBE 20 mV high).
+     - serious
+     - Not built yet. The model must take one code-to-temperature equation from the typical corner and one trim term, documented for the user, and apply both unchanged at every corner and mismatch sample.
+     - ``inaccuracy_high`` and ``inaccuracy_low`` (pending)
+   * - The supply-shift row left out the charge injected by the top switches, which can use the whole 0.065 fC budget if the dummy side splits it differently.
+     - serious
+     - Not built yet. The model must take Q0 and Q1 as the charge delivered to Cint by a transient of the core, array, ``bostra_sc`` and OTA at 1.1 V and 1.3 V.
+     - ``supply_shift`` (pending)
+   * - The trim used an unquantized balance that repeated noiseless conversions cannot produce, about 0.05 C off on the mean.
+     - moderate
+     - Not built yet. The model must compute the trim from simulated codes at 37 C, with the estimated noise and the number of conversions that the user is told to average.
+     - ``inaccuracy_high`` and ``inaccuracy_low`` (pending)

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix now in the design.
+
+Clock generator
+---------------
+
+The phases never toggled. Each gap delay had three inverters, so G1 and G2 came back inverted and the non-overlap latch held. The delay is now two stages (starved inverter on 100 fF, then a long-channel inverter).
+
+CLKD fell 5.2 us after CLK at ss_cold, beyond the 1 to 5 us window. The p half of the 80 um delay stack was too weak. It is now 0.5 um wide, and t_d is 2.0 to 3.5 us over the corners.
+
+Capacitor array
+---------------
+
+The small-signal array bench read both bit values 0.57% low at the typical corner with no mismatch. The first switches were n devices, and an off n switch with its gate and one terminal at ground (a VBE block on LINE_Z) conducts in weak inversion. It coupled LINE_Z into LINE_L by 0.09% at tt and 3.4% at ff_hot through the 0.6 Mohm diode impedance, and in the transient the same leakage droops LINE_L under the idle blocks in phase 2. Longer channels made it worse (the lv devices leak more at l = 1 um than at 0.13 um). The switches to LINE_L and to the LINE_H bus are now p devices, held off with their gates at VDDA because no bottom plate rises above 0.62 V, and the VBE switch and the LINE_Z bus switch are t switches whose middle node is pulled to VDDA when off. The error is now 0.004% to 0.018% at the three corners.
+
+Comparator
+----------
+
+The first comparator was a PMOS-input StrongARM behind a preamplifier with cross-coupled loads, and a NOR hold latch. Clip runs gave a wrong code (12 against 5.1 at tt, 5 against 0 at ss_cold). In a bench of its own the comparator misread inputs of 10 mV at ss_cold and held the wrong state after the strobe. Three faults added up. The cross-coupled loads pulled the preamplifier outputs to 0.05 to 0.18 V, where the latch inputs had about 1.1 V of overdrive and no gain. As the strobe ended, the losing output picked up the charge of its LX node through its cross p device and set the hold latch the wrong way. At ss_cold the stack of tail, input, cross p and cross n devices at 1.1 V had too little loop gain to regenerate, and both outputs sat at 0.56 V. The comparator is now a PMOS-input first stage with a mirror load and a second stage with a 50 nA pull-up, followed by a master latch that is transparent while STROBE is high and a slave latch that takes its state as STROBE closes. It decides 3 mV correctly at every corner.
+
+A first version of that comparator had one static latch, transparent through phase 1. Near balance (during the start-up wait the integrator sits at zero) BIT hovered between levels and crossed the logic's input threshold at the phase edges. Each crossing is an event for the XSPICE bridge, and the whole-circuit runs took twice the CPU of a run with the logic input held constant and stopped with "timestep too small" at those edges, where the run with the input held constant did not. STROBE is now a window of about 1 us that opens one gap after CLK falls and closes when the CLKD delay node passes a third of the supply, 0.8 us before the logic samples BIT. BIT changes once a cycle, as the window closes.
+
+Bipolar core and simulation
+---------------------------
+
+Whole-circuit transients stopped with "timestep too small" on an npn13G2 of the core or the bias, at a phase edge or as EN rose, at corners and temperatures that changed with every small edit. The kicks come from the phase 1 return switches, which move LINE_L by up to 80 mV while the top plate floats. A 200 fF cap_cmim on each transistor node of the core removed one case and not the others. ``cshunt=1e-16`` (0.1 fF on every node, including the model's internal ones) with ``abstol=1e-11`` removed more, and backward Euler removed the rest but ran more than twice as slow. A single diode-connected npn13G2 with kicks down to -0.66 V never failed, and every failure had the XSPICE logic in the deck, so the comparator output was made to change once a cycle (see the comparator note). The whole-circuit decks keep ``cshunt`` and ``abstol`` on gear of order 2.
+
+The first whole-circuit decks took about 6,800 time points a cycle. With ``tran 20n`` ngspice caps the step at 20 ns. The decks now give a 5 us maximum step.
+
+The whole circuit then took about 17 CPU seconds a cycle. ngspice forces trtol to 1 for the whole circuit once XSPICE devices (the d_cosim logic and its bridges) are present, and only ``set xtrtol`` overrides it. With ``xtrtol=5`` a 16-cycle conversion took 1.66 times less CPU, but the clip bench then read 12 against 5.1 at tt, where the same deck without it read 5, and the supply current mean read 5.6 times high. The decks keep the XSPICE value, and ``conv`` stays above the 20 CPU minutes that the plan allows.
+
+OTA
+---
+
+DC gain stuck at 67 dB with plain long NMOS loads, whose Early voltage is only about 2.5 V at l = 20 um. The loads are now self-cascodes.
+
+Mirror errors of 18% and an output common-mode error of 16 to 22 mV came from narrow-width effects at nanoamp currents in width-ratioed stacks. Every mirror is now made of identical unit devices.
+
+Phase margin was 42 degrees at feedback factor 1 with plain Miller compensation, because of the right-half-plane zero and the input-pair gate capacitance that loads the output in reset. A rhigh nulling resistor (l = 500 um) fixes it at both ff_hot and ss_cold. A 2 Mohm resistor had given 43 degrees at ss_cold, where rhigh is 25% high.
+
+The outputs could stick high when the common-mode feedback acted through the input-pair tail and a high input common mode starved the pair. The feedback now injects its reference current straight into the first-stage nodes, with pull-up margin.
+
+Offset sigma was 1.27 mV with weak-inversion NMOS loads carrying 1.5 times the input current. Larger load bottoms and a smaller reference share bring it to 0.75 mV, still above the 0.5 mV that the plan budgets.
+
+Bias
+----
+
+IOTA came out at 65 nA instead of 50 nA, because the lv NMOS drain current rises about 30% with drain voltage even at l = 10 um. The sinks are now cascoded from a stacked-diode reference.
+
+I_u was 17% high at ff_hot, because off NMOS kick devices of the start-up leaked into VBP. The kick devices are now p devices.
+
+I_u moved 1.3% from 1.1 to 1.3 V, about 0.09 C of the 0.1 C supply budget. The amplifier had a supply-dependent systematic offset. Its loads now run at the unit source's current density.
+
+The start-up released at about 0.1 nA on slow ramps and took 0.8 ms to recover at ss_cold after a 1 ms ramp. A threshold latch now holds the kick until about half the final current flows. The latch first powered up in the wrong state, because its two pull-ups raced. A weak pull-up on the start node and capacitors on both latch nodes fix it.
+
+The VBPC diode first ran in weak inversion and tracked process the wrong way, leaving only 0.13 V across the unit source at ss. It is now a long strong-inversion device.

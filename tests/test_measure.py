@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from bostra import measure
+
+PERIOD = measure.PERIOD
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def conversion_table(code, length, vbe, delta_vbe, reset_fall, supply=1.2, current=-1e-6):
+    time = np.arange(0, reset_fall + (length + 2) * PERIOD, 1e-6)
+    start = np.floor(reset_fall / PERIOD) * PERIOD
+    within = (time - start) % PERIOD
+    columns = {
+        "time": time,
+        "v(vdda)": np.full_like(time, supply),
+        "i(vdda)": np.full_like(time, current),
+        "v(rst)": np.where(time < reset_fall, supply, 0.0),
+        # line_l holds vbe only at the phase 1 sample and line_h only at the phase 2 sample
+        "v(xdut.line_l)": np.where((within > 2e-6) & (within < 100e-6), vbe, vbe - 0.2),
+        "v(xdut.line_h)": np.where((within >= 100e-6) | (within < 2e-6), vbe + delta_vbe, vbe + 0.3),
+    }
+    ready = start + (length - 1) * PERIOD
+    for bit in range(8):
+        level = supply if (code >> bit) & 1 else 0.0
+        columns[f"v(code{bit})"] = np.where(time >= ready, level, 0.0)
+    return columns
+
+
+def test_mu_prime_known_balance():
+    vbe = 0.5
+    delta_vbe = 9.5 * vbe / 99
+    assert measure.mu_prime(vbe, delta_vbe) == pytest.approx(0.5, abs=1e-12)
+    assert measure.mu_prime(vbe, 1.1 * delta_vbe) > 0.5
+
+
+def test_ideal_code_clips_to_range():
+    assert measure.ideal_code(0.5, 256) == pytest.approx(128.0)
+    assert measure.ideal_code(-0.2, 16) == 0
+    assert measure.ideal_code(1.4, 16) == 15
+
+
+def test_code_bit_order():
+    assert measure.read_code([1.2, 0, 1.2, 0, 0, 0, 0, 0], 0.6) == 5
+    assert measure.read_code([0, 0, 0, 0, 0, 1.2, 0, 1.2], 0.6) == 160
+
+
+def test_conversion_start_on_clock_grid():
+    time = np.linspace(0, 1e-3, 1001)
+    reset = np.where(time < 2.6e-4, 1.2, 0.0)
+    assert measure.conversion_start(time, reset, 0.6) == pytest.approx(2 * PERIOD)
+
+
+def test_conversion_figures_known_answer():
+    vbe = 0.5
+    delta_vbe = 9.5 * vbe / 99
+    columns = conversion_table(code=130, length=256, vbe=vbe, delta_vbe=delta_vbe, reset_fall=2.19e-3)
+    figures = measure.conversion_figures(columns, 256)
+    assert figures["code"] == 130
+    assert figures["code_pred"] == pytest.approx(128.0, abs=1e-6)
+    assert figures["code_error_signed"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["code_error_lsb"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vbe_mv"] == pytest.approx(500.0)
+    assert figures["analog_power_uw"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_conversion_error_sign_below_prediction():
+    vbe = 0.5
+    delta_vbe = 9.5 * vbe / 99
+    columns = conversion_table(code=125, length=256, vbe=vbe, delta_vbe=delta_vbe, reset_fall=2.19e-3)
+    figures = measure.conversion_figures(columns, 256)
+    assert figures["code_error_signed"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["code_error_lsb"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_conversion_without_reset_fails():
+    columns = conversion_table(code=3, length=16, vbe=0.5, delta_vbe=0.05, reset_fall=2.19e-3)
+    columns["v(rst)"] = np.full_like(columns["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_figures(columns, 16)
+
+
+def test_conversion_cut_short_fails():
+    columns = conversion_table(code=3, length=16, vbe=0.5, delta_vbe=0.05, reset_fall=2.19e-3)
+    keep = columns["time"] < 2.5e-3
+    columns = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_figures(columns, 16)
+
+
+def array_columns(ratio0, ratio1):
+    bits = np.repeat([0, 1], 12)
+    vbe = np.full(24, 0.1)
+    delta = np.where(bits == 0, ratio0 * 0.1, ratio1 * 0.1)
+    return {"bit": bits, "pointer": np.tile(np.arange(12), 2), "delta": delta, "vbe": vbe}
+
+
+def test_array_ratio_known_answer():
+    figures = measure.array_figures(array_columns(12 * 1.001, 9 * 0.9995))
+    assert figures["error_bit0_pct"] == pytest.approx(0.1)
+    assert figures["error_bit1_pct"] == pytest.approx(-0.05)
+    assert figures["alpha_error_pct"] == pytest.approx(0.1)
+
+
+def test_array_worst_in_both_orders():
+    first = measure.array_figures(array_columns(12 * 1.0005, 9 * 0.998))
+    second = measure.array_figures(array_columns(12 * 0.998, 9 * 1.0005))
+    assert first["alpha_error_pct"] == pytest.approx(0.2)
+    assert second["alpha_error_pct"] == pytest.approx(0.2)
+
+
+def test_array_missing_pointer_fails():
+    columns = array_columns(12, 9)
+    columns = {name: values[1:] for name, values in columns.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.array_figures(columns)
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["array", "--file", str(tmp_path / "none.txt")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "gains.txt"
+    path.write_text("bit pointer delta vbe\n0 0 0.1 oops\n0 1 0.1 0.2\n")
+    assert measure.main(["array", "--file", str(path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "samples.txt"
+    write_table(path, {"time": np.arange(3.0), "v(vdda)": np.ones(3)})
+    assert measure.main(["conversion", "--length", "16", "--file", str(path)]) == 1
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    path = tmp_path / "gains.txt"
+    write_table(path, array_columns(12, 9))
+    assert measure.main(["array", "--file", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["alpha_error_pct"]) == pytest.approx(0, abs=1e-9)
+    assert float(lines["ratio_bit1"]) == pytest.approx(9)

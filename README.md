@@ -1,0 +1,115 @@
+# Bostra
+
+Bostra is an on-die temperature sensor IP for a wearable low-power radio SoC on IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per 256 cycles of an 8 kHz clock. A pair of diode-connected npn13G2 transistors, biased at a current ratio of 1 to 6, gives VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10) with block-based data weighted averaging (BDWA). Each bit value uses its own rotation of the twelve array columns, so the ratio of delta-VBE to VBE charge is set by unit counts averaged over one rotation rather than by the matching of single capacitors.
+
+The loop balances
+
+    Q0 = Cu (108 dVBE - 9 VBE)     bit 0: 108 delta-VBE units, 9 VBE units
+    Q1 = Cu (90 dVBE - 10 VBE)     bit 1: 90 delta-VBE units, 10 VBE units
+
+and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE / (VBE + 18 dVBE). At the typical corner mu' is 0.26 at 25 C, 0.50 at 35 C and 0.75 at 45 C, and the code clips at 0 and 255 outside that range.
+
+## Block diagram
+
+```
+            VBP VBPC                      PH1B PH2 PH2B  D[23:0] V[23:0]
+ bostra_bias ------> bostra_core  LINE_L ----> bostra_array (120 x cap_cmim) --TOP--+
+   |   |  VCM        7 unit sources LINE_H ----> 12 columns, 24 blocks               |
+   |   |   \         10 + 10 npn13G2                                                 v
+   |   |    \        crossbar (SWAP)            bostra_sc: top switches, 120-unit dummy,
+   |   |     \                                  Cint pair, reset (RST and PH1), choppers
+   |   IOTA   +-------------------------------> |  SUMP SUMN <-> INP INN   OUTP OUTN <-> VOP VON
+   |          bostra_ota (Miller, CMFB to VCM) <+                                   |
+   ICMP --------------------------------------> bostra_comparator (two stages, latch) ---------> BIT
+                                                                                   ^ STROBE
+ CLK --> bostra_clkgen --> PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD                 |
+                                                                    CLKD, BIT --> bostra_ctrl
+                                         D, V, SEL, SWAP, RST, CHOP, CODE, DONE <--
+```
+
+## Results
+
+Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The run that made each figure is named in its row.
+
+RESULTS_TABLE
+
+The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification over the locked corners and mismatch. It is a tool of this workplace and is not part of the project. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The configuration is `signoff/bostra.toml`. It includes `signoff/bostra.limits.toml`, an unchanged copy of the locked limits. It lists the seven leaf cells, and the whole-circuit decks include `spice/bostra_top.spice` themselves.
+
+## Use
+
+Two commands set up everything on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog and signoff):
+
+    make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
+    make test         # the project's own tests
+
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. A conversion takes about 45 CPU minutes (see below).
+
+## Cells
+
+Every cell is a hand-written subcircuit in `spice/`, one file each, on the kit's devices. `bostra_top` holds instances only.
+
+| cell | ports | contents |
+|---|---|---|
+| bostra_bias | VDDA VSSA EN VBP VBPC VCM IOTA ICMP | delta-VBE/R PTAT reference (3 against 24 npn13G2, rhigh), amplifier, start-up latch, unit-source replicas, VCM follower, 50 nA sinks |
+| bostra_core | VDDA VSSA VBP VBPC SEL0..SEL6 SWAP LINE_L LINE_H LINE_Z | 7 cascoded 45 nA unit sources steered to transistor A or B, 10 npn13G2 per transistor, sensing crossbar |
+| bostra_array | VDDA VSSA TOP LINE_L LINE_H LINE_Z PH1B PH2 PH2B D0..D23 V0..V23 | 120 cap_cmim units (20 fF) in 12 columns of 10, block switches and their drivers, phase 2 bus switches |
+| bostra_sc | VDDA VSSA TOP VCM SUMP SUMN INP INN OUTP OUTN VOP VON PH1 PH1E PH2E RST CHOP | top-plate switches, 120-unit dummy, 0.8 pF Cint pair, reset gated by PH1, input and output choppers |
+| bostra_ota | VDDA VSSA INP INN OUTP OUTN VCM IOTA | Miller two-stage fully differential OTA, PMOS inputs, continuous common-mode feedback to VCM |
+| bostra_comparator | VDDA VSSA INP INN STROBE ICMP BIT | PMOS-input preamplifier with mirror load, current-limited second stage, master latch transparent in the STROBE window, slave latch driving BIT |
+| bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (55 to 93 ns gap), early top-plate phases, a 1.2 to 2.7 us STROBE window early in phase 1, CLKD 2.0 to 3.5 us after CLK |
+| bostra_top | VDDA VSSA CLK EN SEL0..SEL6 SWAP RST CHOP BIT CLKD D0..D23 V0..V23 | wiring of the cells above |
+
+The control logic is `rtl/bostra_ctrl.sv`, one synthesisable module clocked by CLKD. It holds int_rst for 16 cycles after rst_n or en rises, resets the integrator once per conversion (int_rst falls on the rising edge of CLKD in cycle 0), forces bit 0 in cycle 0, keeps a BDWA pointer, a source index and a swap bit for each bit value, changes the chop state at cycle len/2, and loads the count of ones into code with a one-cycle done pulse at the falling edge of cycle len - 1. The comparator input is named `bit_in`, because `bit` is a SystemVerilog keyword. `len` selects 256 (0), 128 (1) or 16 (2) cycles. `sel[i]` high sends unit source i to transistor A, and swap high makes B the low-current transistor.
+
+In the benches the logic runs in ngspice through d_cosim with Icarus (`benches/cosim/bostra_ctrl_cosim.sv`, built by `make cosim`). Its outputs leave through dac bridges and 2 kohm, which stand for the logic's own output cells, and reach the switches through the drivers inside each cell. The Icarus shim takes ports of at most 32 bits, so the wrapper has one input vector and three output vectors.
+
+## Choices where the plan left room
+
+| item | choice | reason |
+|---|---|---|
+| ratio p and unit current | p = 6, I_u = 45 nA at 27 C (PTAT) | centres mu' at 0.50 at 35 C with ten instances per transistor |
+| transistor size | 10 npn13G2 for each of A and B | averages the 10% per-instance area draw |
+| transistor node capacitors | 200 fF cap_cmim on each | absorbs the line kicks of the phase edges |
+| array switches | p devices to LINE_L and to the LINE_H bus, t switches to LINE_Z | an off n switch with gate and one terminal at ground leaks out of the diode lines |
+| LINE_Z | the emitter node, joined to VSSA in `bostra_top` | the layout must run it as its own line from the emitter contacts |
+| VDDD, VSSD | not ports of `bostra_top` | the logic runs in the benches; the benches supply it from VDDD |
+| VCM | 0.36 to 0.47 V over every corner and 0 to 70 C | follower on a replica branch with 2 pF |
+| comparator latch | two continuous gain stages, then a master-slave latch clocked by a STROBE window early in phase 1 | a PMOS-input StrongARM did not regenerate at ss_cold and 1.1 V; the integrator output stands still in phase 1, and BIT changes once a cycle, 0.8 us before the logic samples it |
+
+## Verification
+
+Every transistor row of the locked limits has a bench, run at every locked corner (tt, ss_cold, ff_hot). The benches are plain ngspice decks in `benches/`. The whole-circuit decks (`conv`, `clip`, `power`) share `benches/harness.inc`, which holds the clock, the enable, the logic and the device under test. Their figures, and those of the array bench, are computed by `bostra/measure.py` from what the decks write, and that module has its own tests in `tests/`.
+
+| bench | rows | what it runs |
+|---|---|---|
+| conv | conversion_typical | whole circuit at tt and 37 C, 16-cycle wait and one 256-cycle conversion; code against 255 mu' + 0.5 from the sampled core voltages |
+| clip | conversion_corners | whole circuit from a 100 us supply ramp with both Cint charged to a rail, one 16-cycle conversion at the corner temperature, against the clipped ideal code |
+| power | analog_power | whole circuit, mean VDDA power over a 16-cycle conversion |
+| ota_loop | ota_dc_gain, ota_phase_margin, cmfb_phase_margin | OTA in the reset, phase 1 and phase 2 configurations of the integrator, Tian injection for the differential loop |
+| bias_loop | bias_loop_phase_margin | amplifier loop of the PTAT reference (Blackman's relation at VBP) |
+| startup | bias_startup | bias from a 100 us supply ramp until the unit current stays within 1% |
+| array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
+| core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states |
+
+The decks for the whole circuit set `cshunt=1e-16` (0.1 fF on every node) and `abstol=1e-11`. Without them the npn13G2 model stopped the transient with "timestep too small" at switching edges (see `doc/failures.rst`). ngspice forces trtol to 1 once the XSPICE logic is present, and the decks keep that, because a coarser step changed the conversion result.
+
+### CPU time
+
+CPU_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the review table of the plan, with the fix and the covering bench of each case.
+- `doc/failures.rst`: each design failure met, with its cause and fix.
+- `signoff/pending`: every row that is not met yet and every part not built yet.
+
+## References
+
+- M.-K. Law, S. Lu, T. Wu, A. Bermak, P.-I. Mak and R. P. Martins, "A 1.1 uW CMOS Smart Temperature Sensor With an Inaccuracy of +-0.2 C (3 sigma) for Clinical Temperature Monitoring," IEEE Sensors Journal, 2016, Section III (multi-ratio pre-gain and BDWA).
+- Y. Park, H. Kim, Y. Ko, Y. Mun, S. Lee, J.-H. Kim and H. Ko, "Low Noise CMOS Temperature Sensor with On-Chip Digital Calibration," Sensors and Materials, 2017.
