@@ -9,7 +9,8 @@ Vddd vddd 0 {vddd}
 
 .control
 save v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1u 4.4m 0 5u
+* a 2 us step cap, because with 5 us the npn13G2 model stopped this run at 0.69 ms
+tran 1u 4.4m 0 2u
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

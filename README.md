@@ -97,7 +97,7 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
 | core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states |
 
-The decks for the whole circuit set `cshunt=1e-16` (0.1 fF on every node) and `abstol=1e-11`. Without them the npn13G2 model stopped the transient with "timestep too small" at switching edges (see `doc/failures.rst`). ngspice forces trtol to 1 once the XSPICE logic is present, and the decks keep that, because a coarser step changed the conversion result.
+The decks for the whole circuit set `cshunt=1e-16` (0.1 fF on every node) and `abstol=1e-11`, and `power` also uses backward Euler. Without them the npn13G2 model stopped the transient with "timestep too small" at switching edges, and that failure is not fully understood (see `doc/failures.rst`). ngspice forces trtol to 1 once the XSPICE logic is present, and the decks keep that, because a coarser step changed the conversion result.
 
 ### CPU time
 
