@@ -1,7 +1,6 @@
 bostra_ota loop gains in the integrator phases
 
 .options method=gear reltol=1e-4 itl1=1000
-.param vdd=1.2
 .param iota_27=50n
 
 * reset: the reset switch shorts each cint

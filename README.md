@@ -7,7 +7,7 @@ The loop balances
     Q0 = Cu (108 dVBE - 9 VBE)     bit 0: 108 delta-VBE units, 9 VBE units
     Q1 = Cu (90 dVBE - 10 VBE)     bit 1: 90 delta-VBE units, 10 VBE units
 
-and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE / (VBE + 18 dVBE). At the typical corner mu' is 0.26 at 25 C, 0.50 at 35 C and 0.75 at 45 C, and the code clips at 0 and 255 outside that range.
+and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE / (VBE + 18 dVBE). The ratio p = 6 and the unit current of 45 nA put mu' near 0.5 at 35 C at the typical corner, and the code clips at 0 and 255 outside 25 to 45 C.
 
 ## Block diagram
 
@@ -31,7 +31,24 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The run that made each figure is named in its row.
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except where a row names another run. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | not met: the run stops at 27.1 ms | | | conv |
+| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.88 | 1 | 0 | clip |
+| analog_power (converting) | at most 3 uW | 1.17 | | | power |
+| ota_dc_gain | at least 72 dB | 83.4 | 82.4 | 81.8 | ota_loop |
+| ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 84.9 | 73.1 | ota_loop |
+| cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 83.5 | 75.6 | ota_loop |
+| bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | bias_loop |
+| bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | startup |
+| alpha_error (worst of 10 mismatch samples, schematic array) | at most 0.1% | 0.022 | 0.028 | 0.017 | array |
+| core_line_error (the project's own row) | at most 10 uV | 0.07 | 0.21 | 0.28 | core |
+| inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
+| logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
+
+The 16-cycle conversions read code 6 against an ideal 5.12 at tt and 27 C, code 1 against 0 at ss_cold (mu' is -0.37 at 0 C), and full scale at ff_hot (mu' is 1.28 at 70 C). The core bench gives VBE 522.3 mV and delta-VBE 47.42 mV at tt and 27 C, so mu' is 0.31 there. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code (from a DC sweep of two groups of ten npn13G2 at 45 nA and 270 nA PTAT). The analog supply draws 976 nA at tt.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -48,7 +65,7 @@ Two commands set up everything on a fresh machine with the tools of this workpla
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. A conversion takes about 45 CPU minutes (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. A conversion takes about an hour of CPU (see below).
 
 ## Cells
 
@@ -101,7 +118,19 @@ The decks for the whole circuit set `cshunt=1e-16` (0.1 fF on every node) and `a
 
 ### CPU time
 
-CPU_TABLE
+Each run is one single-threaded ngspice process. The times are the wall time of each run in the same CI run, with at most eight runs at once on eight cores, so they are close to CPU time. The plan's budget is the CPU time it allowed for each run.
+
+| bench | runs | plan budget per run | measured per run |
+|---|---|---|---|
+| conv | 1 | 20 min | about 57 min (45 min to the stop at 27.1 ms, `signoff sim` at tt and 37 C) |
+| clip | 3 | 3 min | 7.4 to 8.3 min |
+| power | 1 | 3 min | 13.5 min |
+| ota_loop | 3 | 1 min | 2 s |
+| bias_loop, startup | 3 each | 1 min | 1 s |
+| array | 30 | 1 min | 1.3 to 2.8 min (68 min in all) |
+| core | 3 | none | 3 to 9 s |
+
+The whole-circuit benches are the long ones. ngspice keeps trtol at 1 once XSPICE devices are present, and the 700 MOS of the circuit cost about 5 ms a Newton iteration. The array bench solves 48 operating points a sample. CI takes about 90 minutes on eight cores, above the 30 minutes it aims at, and conv sets that length.
 
 ## Documents
 
