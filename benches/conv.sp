@@ -10,7 +10,8 @@ Vddd vddd 0 {vddd}
 
 .control
 save v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1u 34.2m 0 5u
+* a 3 us step cap, because with 5 us the npn13G2 model stopped this run at 27.1 ms
+tran 1u 34.2m 0 3u
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

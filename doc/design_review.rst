@@ -37,7 +37,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - the model's per-instance mismatch draws (not built yet)
    * - CI time did not close within 30 minutes on 8 cores.
      - moderate
-     - ``bostra_ctrl`` takes a conversion length, ``clip`` and ``power`` run 16 cycles, and the array bench solves small-signal charge gains instead of a transient. The CPU time of every bench is measured in the README. The 256-cycle ``conv`` run is still about 57 CPU minutes, above the 20 minutes that the plan allowed.
+     - ``bostra_ctrl`` takes a conversion length, ``clip`` and ``power`` run 16 cycles, and the array bench solves small-signal charge gains instead of a transient. The CPU time of every bench is measured in the README. The 256-cycle ``conv`` run is still about 54 CPU minutes, above the 20 minutes that the plan allowed.
      - CPU table in the README
    * - The inaccuracy rows had no fixed code-to-temperature equation, so a model that decodes each corner with its own curve would hide a slope error (0.32 C at 25 C for VBE 20 mV high).
      - serious

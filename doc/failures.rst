@@ -25,7 +25,7 @@ A first version of that comparator had one static latch, transparent through pha
 Bipolar core and simulation
 ---------------------------
 
-Whole-circuit transients stopped with "timestep too small" on an npn13G2 of the core or the bias, at a phase edge or as EN rose, at corners and temperatures that changed with every small edit. The kicks come from the phase 1 return switches, which move LINE_L by up to 80 mV while the top plate floats. A 200 fF cap_cmim on each transistor node of the core removed one case and not the others. ``cshunt=1e-16`` (0.1 fF on every node, including the model's internal ones) with ``abstol=1e-11`` removed more, and backward Euler removed the rest but ran more than twice as slow. A single diode-connected npn13G2 with kicks down to -0.66 V never failed, and every failure had the XSPICE logic in the deck, so the comparator output was made to change once a cycle (see the comparator note). The whole-circuit decks keep ``cshunt`` and ``abstol`` on gear of order 2. With them ``clip`` converts at every corner. ``power`` still stopped at 0.69 ms with a 5 us step cap and converts with 2 us, and backward Euler on that deck crashed ngspice with a heap corruption ("corrupted size vs. prev_size"). The 256-cycle ``conv`` run still stops at 27.1 ms, about 200 cycles into the conversion.
+Whole-circuit transients stopped with "timestep too small" on an npn13G2 of the core or the bias, at a phase edge or as EN rose, at corners and temperatures that changed with every small edit. The kicks come from the phase 1 return switches, which move LINE_L by up to 80 mV while the top plate floats. A 200 fF cap_cmim on each transistor node of the core removed one case and not the others. ``cshunt=1e-16`` (0.1 fF on every node, including the model's internal ones) with ``abstol=1e-11`` removed more, and backward Euler removed the rest but ran more than twice as slow. A single diode-connected npn13G2 with kicks down to -0.66 V never failed, and every failure had the XSPICE logic in the deck, so the comparator output was made to change once a cycle (see the comparator note). The whole-circuit decks keep ``cshunt`` and ``abstol`` on gear of order 2. With them ``clip`` converts at every corner. ``power`` still stopped at 0.69 ms with a 5 us step cap and converts with 2 us, and backward Euler on that deck crashed ngspice with a heap corruption ("corrupted size vs. prev_size"). The 256-cycle ``conv`` run stopped at 27.1 ms, about 200 cycles into the conversion, with a 5 us step cap, and completes with 2 us or 3 us (code 140 against 140.44). The deck uses 3 us. A later enable (30 us) and 1 fF of cshunt stopped earlier.
 
 The first whole-circuit decks took about 6,800 time points a cycle. With ``tran 20n`` ngspice caps the step at 20 ns. The decks now give a 5 us maximum step.
 

@@ -31,11 +31,11 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The run that made each figure is named in its row.
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except where a row names another run. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
+All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except the conv row, which comes from `signoff sim signoff/bostra.toml conv --corner tt` with the 3 us step cap that the deck now has. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | not met: the run stops at 27.1 ms | | | conv |
+| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | 0.44 | | | conv |
 | conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.88 | 1 | 0 | clip |
 | analog_power (converting) | at most 3 uW | 1.17 | | | power |
 | ota_dc_gain | at least 72 dB | 83.4 | 82.4 | 81.8 | ota_loop |
@@ -48,7 +48,7 @@ All figures below come from one run of `.ci/run` on a clean clone of commit a84e
 | inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-The 16-cycle conversions read code 6 against an ideal 5.12 at tt and 27 C, code 1 against 0 at ss_cold (mu' is -0.37 at 0 C), and full scale at ff_hot (mu' is 1.28 at 70 C). The core bench gives VBE 522.3 mV and delta-VBE 47.42 mV at tt and 27 C, so mu' is 0.31 there. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code (from a DC sweep of two groups of ten npn13G2 at 45 nA and 270 nA PTAT). The analog supply draws 976 nA at tt.
+The 256-cycle conversion at 37 C reads code 140, and the sampled core voltages (VBE 504.7 mV, delta-VBE 49.12 mV) give mu' = 0.5488 and an ideal code of 140.44. The 16-cycle conversions read code 6 against an ideal 5.12 at tt and 27 C, code 1 against 0 at ss_cold (mu' is -0.37 at 0 C), and full scale at ff_hot (mu' is 1.28 at 70 C). The core bench gives VBE 522.3 mV and delta-VBE 47.42 mV at tt and 27 C, so mu' is 0.31 there. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code (from a DC sweep of two groups of ten npn13G2 at 45 nA and 270 nA PTAT). The analog supply draws 976 nA at tt.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -122,7 +122,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | about 57 min (45 min to the stop at 27.1 ms, `signoff sim` at tt and 37 C) |
+| conv | 1 | 20 min | 54 min (`signoff sim` at tt and 37 C, four runs at once) |
 | clip | 3 | 3 min | 7.4 to 8.3 min |
 | power | 1 | 3 min | 13.5 min |
 | ota_loop | 3 | 1 min | 2 s |
@@ -130,7 +130,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | array | 30 | 1 min | 1.3 to 2.8 min (68 min in all) |
 | core | 3 | none | 3 to 9 s |
 
-The whole-circuit benches are the long ones. ngspice keeps trtol at 1 once XSPICE devices are present, and the 700 MOS of the circuit cost about 5 ms a Newton iteration. The array bench solves 48 operating points a sample. CI takes about 90 minutes on eight cores, above the 30 minutes it aims at, and conv sets that length.
+The whole-circuit benches are the long ones. ngspice keeps trtol at 1 once XSPICE devices are present, and the 700 MOS of the circuit cost about 5 ms a Newton iteration. The array bench solves 48 operating points a sample. CI takes about 70 minutes on eight cores, above the 30 minutes it aims at, and conv sets that length.
 
 ## Documents
 
