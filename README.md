@@ -31,7 +31,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The run that made each figure is named in its row.
 
-All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except the conv row, which comes from `signoff sim signoff/bostra.toml conv --corner tt` with the 3 us step cap that the deck now has. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
+All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except the conv row. That row comes from a `signoff sim` run at tt and 37 C of the same cells and a deck identical to `benches/conv.sp` apart from one comment line, made after the deck's step cap went from 5 us to 3 us. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | 54 min (`signoff sim` at tt and 37 C, four runs at once) |
+| conv | 1 | 20 min | 54 min (the `signoff sim` run of the conv row, four runs at once) |
 | clip | 3 | 3 min | 7.4 to 8.3 min |
 | power | 1 | 3 min | 13.5 min |
 | ota_loop | 3 | 1 min | 2 s |
