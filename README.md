@@ -29,7 +29,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The run that made each figure is named in its row.
+Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The runs that made the figures are named below.
 
 All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except the conv row. That row comes from a `signoff sim` run at tt and 37 C of the same cells and a deck identical to `benches/conv.sp` apart from one comment line, made after the deck's step cap went from 5 us to 3 us. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
 
