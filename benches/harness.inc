@@ -1,8 +1,17 @@
-* whole-circuit harness: clock, enable, control logic through d_cosim, and the device under test
-* a deck defines vdda, vddd, the enable time ten and the conversion length bits len1 and len0
+* whole-circuit harness: supplies, clock, enable, control logic through d_cosim, and the device under test
+* a deck defines the enable time ten and the conversion length bits len1 and len0
+
+* both supplies ramp from zero, so the operating point is the unpowered circuit and every
+* latch and the bias start-up come up as on silicon. the decks set xtrtol=7, the analog
+* default that xspice would otherwise cut to 1
+.options method=gear reltol=1e-3
+
+* supplies
+Vdda vdda 0 pwl(0 0 100u {vdd})
+Vddd vddd 0 pwl(0 0 100u {vddd})
 
 * clock and enable
-Vclk clk_src 0 pulse(0 {vdd} 62.5u 20n 20n 62.48u 125u)
+.include $ROOT/benches/clock.inc
 Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+1u} {vddd})
 Ren en_src en 10k

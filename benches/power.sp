@@ -1,19 +1,15 @@
 power: analog supply power of the whole circuit while converting, transistors
-* 0.1 fF on every node (a thousand times below any real node) and a 10 pA abstol, because the npn13G2 model
-* otherwise stops the transient at switching edges with a timestep too small
-.options method=gear reltol=1e-3 itl1=1000 abstol=1e-11 cshunt=1e-16
 .param ten=10u len1=1 len0=0
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
 .include $ROOT/benches/harness.inc
 
 .control
-save v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* a 2 us step cap, because with 5 us the npn13G2 model stopped this run at 0.69 ms
-tran 1u 4.4m 0 2u
-rusage totaltime
+set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
+save $probes
+set xtrtol=7
+tran 1u 4.4m 0 5u
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+wrdata samples.txt $probes
 .endc
 .end

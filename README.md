@@ -67,6 +67,43 @@ Two commands set up everything on a fresh machine with the tools of this workpla
 
 `make signoff` runs every configuration under `signoff/`, as `.ci/run` does. A conversion takes about an hour of CPU (see below).
 
+## Pins
+
+`bostra_top` is the analog macro. Its digital pins are driven by `bostra_ctrl` and swing from VSSA to VDDA, because the drivers inside each cell run on VDDA.
+
+| pin | direction | domain | meaning |
+|---|---|---|---|
+| VDDA | supply | analog | 1.1 to 1.3 V |
+| VSSA | supply | analog | ground, and the emitter node of the core |
+| CLK | input | VDDA | 8 kHz clock, 50% duty cycle; phase 1 while low, phase 2 while high |
+| EN | input | VDDA | high enables the bias; low turns off the bias and every current it feeds |
+| SEL0..SEL6 | input | VDDA | high steers unit source i to transistor A, low to B |
+| SWAP | input | VDDA | high makes B the low-current transistor of the sensing crossbar |
+| RST | input | VDDA | int_rst; shorts both integrating capacitors while PH1 is also high |
+| CHOP | input | VDDA | swaps the OTA's inputs and outputs |
+| D0..D23, V0..V23 | input | VDDA | block modes: D high puts the block on LINE_H in phase 2, V high on LINE_Z, neither keeps it on LINE_L; D0..D11 and V0..V11 are the 9-unit blocks A of columns 0 to 11, D12..D23 and V12..V23 the 1-unit blocks B |
+| BIT | output | VDDA | comparator decision; changes once a cycle, as STROBE closes early in phase 1 and before CLKD falls |
+| CLKD | output | VDDA | logic clock, CLK delayed by 1 to 5 us |
+
+`bostra_ctrl` runs on VDDD and is clocked by CLKD. Every output changes on the falling edge of CLKD except int_rst, which falls on the rising edge of CLKD in cycle 0.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | input | CLKD from `bostra_top` |
+| rst_n | input | asynchronous reset, active low; also clears code |
+| en | input | low holds the logic in reset; a rise starts the 16-cycle wait |
+| len[1:0] | input | conversion length: 0 (and 3) for 256 cycles, 1 for 128, 2 for 16; sampled at cycle 0 |
+| bit_in | input | BIT from `bostra_top` |
+| d[23:0], v[23:0] | output | block modes, to D0..D23 and V0..V23 |
+| sel[6:0] | output | unit source steering, to SEL0..SEL6 |
+| swap | output | to SWAP |
+| int_rst | output | to RST; high through the wait and cycle 0 |
+| chop | output | to CHOP; rises at cycle len/2 |
+| code[7:0] | output | count of ones of the last complete conversion, 0 to len - 1; held until the next conversion completes or rst_n falls |
+| done | output | one-cycle pulse that rises with the falling edge of CLKD in cycle len - 1, when code is loaded |
+
+A reading is mu' = (code - 0.5) / (len - 1). Conversions run back to back while en is high, and the first done comes about 16 + len cycles after en rises.
+
 ## Cells
 
 Every cell is a hand-written subcircuit in `spice/`, one file each, on the kit's devices. `bostra_top` holds instances only.
