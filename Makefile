@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
+include mk/offsets.mk
 
 .PHONY: all setup conversion test signoff clean
 
