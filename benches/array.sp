@@ -1,60 +1,61 @@
 array: effective alpha ratio of the array and switches into the integrator, one BDWA cycle per bit value
 * the phase 2 configuration is held static, and the charge gain of LINE_H (delta-vbe units) and of LINE_Z (vbe units)
 * into the integrator is taken from a 10 kHz small-signal solve at each of the 12 pointer positions of each bit value
-.options method=gear reltol=1e-4 itl1=1000
+.options method=gear reltol=1e-4
 
 * block modes of the control logic
 * the pointer and the bit value are node voltages, so a step needs only an alter and a new operating point
+.func position(column, pointer) {column - pointer - 12*floor((column - pointer)/12)}
 Vpointer pointer 0 0
 Vbit bit 0 1
-BDA0 d0 0 V={vdd}*(v(bit) > 0.5 ? ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 && (0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA1 d1 0 V={vdd}*(v(bit) > 0.5 ? ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 && (1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA2 d2 0 V={vdd}*(v(bit) > 0.5 ? ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 && (2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA3 d3 0 V={vdd}*(v(bit) > 0.5 ? ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 && (3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA4 d4 0 V={vdd}*(v(bit) > 0.5 ? ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 && (4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA5 d5 0 V={vdd}*(v(bit) > 0.5 ? ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 && (5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA6 d6 0 V={vdd}*(v(bit) > 0.5 ? ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 && (6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA7 d7 0 V={vdd}*(v(bit) > 0.5 ? ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 && (7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA8 d8 0 V={vdd}*(v(bit) > 0.5 ? ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 && (8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA9 d9 0 V={vdd}*(v(bit) > 0.5 ? ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 && (9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA10 d10 0 V={vdd}*(v(bit) > 0.5 ? ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 && (10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDA11 d11 0 V={vdd}*(v(bit) > 0.5 ? ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 && (11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 9.5 ? 1 : 0) : ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 ? 1 : 0))
-BDB0 d12 0 V={vdd}*((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) > 0.5 && (0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB1 d13 0 V={vdd}*((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) > 0.5 && (1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB2 d14 0 V={vdd}*((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) > 0.5 && (2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB3 d15 0 V={vdd}*((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) > 0.5 && (3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB4 d16 0 V={vdd}*((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) > 0.5 && (4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB5 d17 0 V={vdd}*((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) > 0.5 && (5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB6 d18 0 V={vdd}*((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) > 0.5 && (6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB7 d19 0 V={vdd}*((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) > 0.5 && (7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB8 d20 0 V={vdd}*((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) > 0.5 && (8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB9 d21 0 V={vdd}*((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) > 0.5 && (9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB10 d22 0 V={vdd}*((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) > 0.5 && (10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BDB11 d23 0 V={vdd}*((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) > 0.5 && (11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 9.5 ? 1 : 0)
-BVA0 v0 0 V={vdd}*((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA1 v1 0 V={vdd}*((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA2 v2 0 V={vdd}*((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA3 v3 0 V={vdd}*((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA4 v4 0 V={vdd}*((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA5 v5 0 V={vdd}*((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA6 v6 0 V={vdd}*((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA7 v7 0 V={vdd}*((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA8 v8 0 V={vdd}*((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA9 v9 0 V={vdd}*((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA10 v10 0 V={vdd}*((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVA11 v11 0 V={vdd}*((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 0.5 ? 1 : 0)
-BVB0 v12 0 V={vdd}*(v(bit) > 0.5 ? ((0 - v(pointer) - 12*floor((0 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB1 v13 0 V={vdd}*(v(bit) > 0.5 ? ((1 - v(pointer) - 12*floor((1 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB2 v14 0 V={vdd}*(v(bit) > 0.5 ? ((2 - v(pointer) - 12*floor((2 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB3 v15 0 V={vdd}*(v(bit) > 0.5 ? ((3 - v(pointer) - 12*floor((3 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB4 v16 0 V={vdd}*(v(bit) > 0.5 ? ((4 - v(pointer) - 12*floor((4 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB5 v17 0 V={vdd}*(v(bit) > 0.5 ? ((5 - v(pointer) - 12*floor((5 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB6 v18 0 V={vdd}*(v(bit) > 0.5 ? ((6 - v(pointer) - 12*floor((6 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB7 v19 0 V={vdd}*(v(bit) > 0.5 ? ((7 - v(pointer) - 12*floor((7 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB8 v20 0 V={vdd}*(v(bit) > 0.5 ? ((8 - v(pointer) - 12*floor((8 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB9 v21 0 V={vdd}*(v(bit) > 0.5 ? ((9 - v(pointer) - 12*floor((9 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB10 v22 0 V={vdd}*(v(bit) > 0.5 ? ((10 - v(pointer) - 12*floor((10 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
-BVB11 v23 0 V={vdd}*(v(bit) > 0.5 ? ((11 - v(pointer) - 12*floor((11 - v(pointer))/12)) < 0.5 ? 1 : 0) : 0)
+BDA0 d0 0 V={vdd}*(v(bit) > 0.5 ? (position(0, v(pointer)) > 0.5 && position(0, v(pointer)) < 9.5 ? 1 : 0) : (position(0, v(pointer)) > 0.5 ? 1 : 0))
+BDA1 d1 0 V={vdd}*(v(bit) > 0.5 ? (position(1, v(pointer)) > 0.5 && position(1, v(pointer)) < 9.5 ? 1 : 0) : (position(1, v(pointer)) > 0.5 ? 1 : 0))
+BDA2 d2 0 V={vdd}*(v(bit) > 0.5 ? (position(2, v(pointer)) > 0.5 && position(2, v(pointer)) < 9.5 ? 1 : 0) : (position(2, v(pointer)) > 0.5 ? 1 : 0))
+BDA3 d3 0 V={vdd}*(v(bit) > 0.5 ? (position(3, v(pointer)) > 0.5 && position(3, v(pointer)) < 9.5 ? 1 : 0) : (position(3, v(pointer)) > 0.5 ? 1 : 0))
+BDA4 d4 0 V={vdd}*(v(bit) > 0.5 ? (position(4, v(pointer)) > 0.5 && position(4, v(pointer)) < 9.5 ? 1 : 0) : (position(4, v(pointer)) > 0.5 ? 1 : 0))
+BDA5 d5 0 V={vdd}*(v(bit) > 0.5 ? (position(5, v(pointer)) > 0.5 && position(5, v(pointer)) < 9.5 ? 1 : 0) : (position(5, v(pointer)) > 0.5 ? 1 : 0))
+BDA6 d6 0 V={vdd}*(v(bit) > 0.5 ? (position(6, v(pointer)) > 0.5 && position(6, v(pointer)) < 9.5 ? 1 : 0) : (position(6, v(pointer)) > 0.5 ? 1 : 0))
+BDA7 d7 0 V={vdd}*(v(bit) > 0.5 ? (position(7, v(pointer)) > 0.5 && position(7, v(pointer)) < 9.5 ? 1 : 0) : (position(7, v(pointer)) > 0.5 ? 1 : 0))
+BDA8 d8 0 V={vdd}*(v(bit) > 0.5 ? (position(8, v(pointer)) > 0.5 && position(8, v(pointer)) < 9.5 ? 1 : 0) : (position(8, v(pointer)) > 0.5 ? 1 : 0))
+BDA9 d9 0 V={vdd}*(v(bit) > 0.5 ? (position(9, v(pointer)) > 0.5 && position(9, v(pointer)) < 9.5 ? 1 : 0) : (position(9, v(pointer)) > 0.5 ? 1 : 0))
+BDA10 d10 0 V={vdd}*(v(bit) > 0.5 ? (position(10, v(pointer)) > 0.5 && position(10, v(pointer)) < 9.5 ? 1 : 0) : (position(10, v(pointer)) > 0.5 ? 1 : 0))
+BDA11 d11 0 V={vdd}*(v(bit) > 0.5 ? (position(11, v(pointer)) > 0.5 && position(11, v(pointer)) < 9.5 ? 1 : 0) : (position(11, v(pointer)) > 0.5 ? 1 : 0))
+BDB0 d12 0 V={vdd}*(position(0, v(pointer)) > 0.5 && position(0, v(pointer)) < 9.5 ? 1 : 0)
+BDB1 d13 0 V={vdd}*(position(1, v(pointer)) > 0.5 && position(1, v(pointer)) < 9.5 ? 1 : 0)
+BDB2 d14 0 V={vdd}*(position(2, v(pointer)) > 0.5 && position(2, v(pointer)) < 9.5 ? 1 : 0)
+BDB3 d15 0 V={vdd}*(position(3, v(pointer)) > 0.5 && position(3, v(pointer)) < 9.5 ? 1 : 0)
+BDB4 d16 0 V={vdd}*(position(4, v(pointer)) > 0.5 && position(4, v(pointer)) < 9.5 ? 1 : 0)
+BDB5 d17 0 V={vdd}*(position(5, v(pointer)) > 0.5 && position(5, v(pointer)) < 9.5 ? 1 : 0)
+BDB6 d18 0 V={vdd}*(position(6, v(pointer)) > 0.5 && position(6, v(pointer)) < 9.5 ? 1 : 0)
+BDB7 d19 0 V={vdd}*(position(7, v(pointer)) > 0.5 && position(7, v(pointer)) < 9.5 ? 1 : 0)
+BDB8 d20 0 V={vdd}*(position(8, v(pointer)) > 0.5 && position(8, v(pointer)) < 9.5 ? 1 : 0)
+BDB9 d21 0 V={vdd}*(position(9, v(pointer)) > 0.5 && position(9, v(pointer)) < 9.5 ? 1 : 0)
+BDB10 d22 0 V={vdd}*(position(10, v(pointer)) > 0.5 && position(10, v(pointer)) < 9.5 ? 1 : 0)
+BDB11 d23 0 V={vdd}*(position(11, v(pointer)) > 0.5 && position(11, v(pointer)) < 9.5 ? 1 : 0)
+BVA0 v0 0 V={vdd}*(position(0, v(pointer)) < 0.5 ? 1 : 0)
+BVA1 v1 0 V={vdd}*(position(1, v(pointer)) < 0.5 ? 1 : 0)
+BVA2 v2 0 V={vdd}*(position(2, v(pointer)) < 0.5 ? 1 : 0)
+BVA3 v3 0 V={vdd}*(position(3, v(pointer)) < 0.5 ? 1 : 0)
+BVA4 v4 0 V={vdd}*(position(4, v(pointer)) < 0.5 ? 1 : 0)
+BVA5 v5 0 V={vdd}*(position(5, v(pointer)) < 0.5 ? 1 : 0)
+BVA6 v6 0 V={vdd}*(position(6, v(pointer)) < 0.5 ? 1 : 0)
+BVA7 v7 0 V={vdd}*(position(7, v(pointer)) < 0.5 ? 1 : 0)
+BVA8 v8 0 V={vdd}*(position(8, v(pointer)) < 0.5 ? 1 : 0)
+BVA9 v9 0 V={vdd}*(position(9, v(pointer)) < 0.5 ? 1 : 0)
+BVA10 v10 0 V={vdd}*(position(10, v(pointer)) < 0.5 ? 1 : 0)
+BVA11 v11 0 V={vdd}*(position(11, v(pointer)) < 0.5 ? 1 : 0)
+BVB0 v12 0 V={vdd}*(v(bit) > 0.5 ? (position(0, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB1 v13 0 V={vdd}*(v(bit) > 0.5 ? (position(1, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB2 v14 0 V={vdd}*(v(bit) > 0.5 ? (position(2, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB3 v15 0 V={vdd}*(v(bit) > 0.5 ? (position(3, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB4 v16 0 V={vdd}*(v(bit) > 0.5 ? (position(4, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB5 v17 0 V={vdd}*(v(bit) > 0.5 ? (position(5, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB6 v18 0 V={vdd}*(v(bit) > 0.5 ? (position(6, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB7 v19 0 V={vdd}*(v(bit) > 0.5 ? (position(7, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB8 v20 0 V={vdd}*(v(bit) > 0.5 ? (position(8, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB9 v21 0 V={vdd}*(v(bit) > 0.5 ? (position(9, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB10 v22 0 V={vdd}*(v(bit) > 0.5 ? (position(10, v(pointer)) < 0.5 ? 1 : 0) : 0)
+BVB11 v23 0 V={vdd}*(v(bit) > 0.5 ? (position(11, v(pointer)) < 0.5 ? 1 : 0) : 0)
 
 * supply, phases and bias
 Vdda vdda 0 {vdd}
@@ -66,10 +67,8 @@ Vph2b ph2b 0 0
 Vph2e ph2e 0 {vdd}
 Vrst rst 0 0
 Vchop chop 0 0
-Biota iota 0 I=50n*(temper+273.15)/300.15
-Rota iota 0 100g
-Vcm vcm_src 0 0.4
-Rcm vcm_src vcm 2meg
+Xbias vdda 0 vdda vbp vbpc vcm iota icmp bostra_bias
+XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * core lines, with the diode impedances of the core
 Bline_l line_l_src 0 V=0.571 - 1.85e-3*temper
@@ -92,6 +91,9 @@ Rdc_n sumn vop 1g
 
 .control
 * the figures are computed by the post script from this table
+* only the integrator outputs are kept, and every plot is freed after its row is written, because
+* 96 solves with all nodes kept took about 1.4 GB
+save vop von
 echo "bit pointer delta vbe" > gains.txt
 foreach bitvalue 0 1
   foreach pointer 0 1 2 3 4 5 6 7 8 9 10 11
@@ -101,13 +103,13 @@ foreach bitvalue 0 1
     alter @vac_z[acmag] = 0
     ac lin 1 10k 10k
     let delta = mag(v(vop) - v(von))
-    set delta_plot = $curplot
+    set delta_text = "$&delta"
     alter @vac_h[acmag] = 0
     alter @vac_z[acmag] = 1
     ac lin 1 10k 10k
     let vbe = mag(v(vop) - v(von))
-    let delta = {$delta_plot}.delta
-    echo "$bitvalue $pointer $&delta $&vbe" >> gains.txt
+    echo "$bitvalue $pointer $delta_text $&vbe" >> gains.txt
+    destroy all
   end
 end
 .endc

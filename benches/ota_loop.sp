@@ -1,18 +1,18 @@
 bostra_ota loop gains in the integrator phases
 
 .options method=gear reltol=1e-4 itl1=1000
-.param iota_27=50n
 
 * reset: the reset switch shorts each cint
-* vcm has the source impedance of the bias follower, 2 Mohm and 2 pF
+* each OTA has its own bias cell on its own supply, so IOTA and VCM follow the corner as in the circuit.
+* vcm_r is the injection point of the common-mode loop, and vota_r meters the OTA alone.
 vdd_r vdd_r 0 {vdd}
 rdd_r vdd_r dda_r 10
-xr dda_r 0 inp_r inn_r outp_r outn_r vcm_r iota_r bostra_ota
-bota_r iota_r 0 i={iota_27*(temper+273.15)/300.15}
-rota_r iota_r 0 100g
-vcm_r vcms_r 0 dc 0.4
-rcm_r vcms_r vcm_r 2meg
-xcv_r vcm_r 0 cap_cmim w=36.5u l=36.5u
+xbias_r dda_r 0 dda_r vbp_r vbpc_r vcmb_r iotab_r icmp_r bostra_bias
+xcmp_r icmp_r icmp_r dda_r dda_r sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+viota_r iota_r iotab_r dc 0
+vcm_r vcmb_r vcm_r dc 0
+vota_r dda_r ota_r dc 0
+xr ota_r 0 inp_r inn_r outp_r outn_r vcm_r iota_r bostra_ota
 vprb_rp lp_r outp_r dc 0
 vprb_rn ln_r outn_r dc 0
 iprb_rp 0 lp_r dc 0
@@ -29,12 +29,12 @@ xcl_rn ln_r 0 cap_cmim w=5.7u l=5.7u
 * 1 Gohm across cint sets the floating summing node at dc, and its pole is far below the crossover.
 vdd_a vdd_a 0 {vdd}
 rdd_a vdd_a dda_a 10
-xa dda_a 0 inp_a inn_a outp_a outn_a vcm_a iota_a bostra_ota
-bota_a iota_a 0 i={iota_27*(temper+273.15)/300.15}
-rota_a iota_a 0 100g
-vcm_a vcms_a 0 dc 0.4
-rcm_a vcms_a vcm_a 2meg
-xcv_a vcm_a 0 cap_cmim w=36.5u l=36.5u
+xbias_a dda_a 0 dda_a vbp_a vbpc_a vcmb_a iotab_a icmp_a bostra_bias
+xcmp_a icmp_a icmp_a dda_a dda_a sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+viota_a iota_a iotab_a dc 0
+vcm_a vcmb_a vcm_a dc 0
+vota_a dda_a ota_a dc 0
+xa ota_a 0 inp_a inn_a outp_a outn_a vcm_a iota_a bostra_ota
 vprb_ap lp_a outp_a dc 0
 vprb_an ln_a outn_a dc 0
 iprb_ap 0 lp_a dc 0
@@ -49,12 +49,12 @@ xcl_an ln_a 0 cap_cmim w=5.7u l=5.7u
 * phase 2: 2.4 pF of array and 0.3 pF of switch on each summing node
 vdd_b vdd_b 0 {vdd}
 rdd_b vdd_b dda_b 10
-xb dda_b 0 inp_b inn_b outp_b outn_b vcm_b iota_b bostra_ota
-bota_b iota_b 0 i={iota_27*(temper+273.15)/300.15}
-rota_b iota_b 0 100g
-vcm_b vcms_b 0 dc 0.4
-rcm_b vcms_b vcm_b 2meg
-xcv_b vcm_b 0 cap_cmim w=36.5u l=36.5u
+xbias_b dda_b 0 dda_b vbp_b vbpc_b vcmb_b iotab_b icmp_b bostra_bias
+xcmp_b icmp_b icmp_b dda_b dda_b sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+viota_b iota_b iotab_b dc 0
+vcm_b vcmb_b vcm_b dc 0
+vota_b dda_b ota_b dc 0
+xb ota_b 0 inp_b inn_b outp_b outn_b vcm_b iota_b bostra_ota
 vprb_bp lp_b outp_b dc 0
 vprb_bn ln_b outn_b dc 0
 iprb_bp 0 lp_b dc 0
@@ -72,10 +72,12 @@ xcl_bn ln_b 0 cap_cmim w=5.7u l=5.7u
 
 .control
 op
-let power_nw = -1e9*v(vdd_r)*i(vdd_r)
+let power_nw = 1e9*v(dda_r)*i(vota_r)
+let iota_na = 1e9*i(viota_r)
+let vcm_mv = 1e3*v(vcm_r)
 let offset_mv = 1e3*(v(outp_r)-v(outn_r))
 let ocm_mv = 1e3*((v(outp_r)+v(outn_r))/2-v(vcm_r))
-print power_nw offset_mv ocm_mv
+print power_nw iota_na vcm_mv offset_mv ocm_mv
 
 * tian probes at the outputs, zero at dc, driven in antiphase
 * voltage injection
