@@ -1,5 +1,5 @@
 ota_offset: input-referred offset of the OTA and the integrator charge left by the chop change
-.options method=gear reltol=1e-4 itl1=1000
+.options method=gear reltol=1e-4
 
 * supply ramp, enable and bias
 * the circuit is started from a supply ramp instead of an operating point, because the operating point
@@ -46,7 +46,6 @@ xcl_n von 0 cap_cmim w=5.7u l=5.7u
 tran 100n 1.3m 0 1u
 
 * offset in unity feedback at the end of the reset
-* meas keeps about five digits, so each difference is formed before it is measured
 let output_difference = v(outp) - v(outn)
 let output_common = (v(outp) + v(outn))/2 - v(vcm)
 let line_difference = v(line_h) - v(line_l)

@@ -56,3 +56,39 @@ I_u moved 1.3% from 1.1 to 1.3 V, about 0.09 C of the 0.1 C supply budget. The a
 The start-up released at about 0.1 nA on slow ramps and took 0.8 ms to recover at ss_cold after a 1 ms ramp. A threshold latch now holds the kick until about half the final current flows. The latch first powered up in the wrong state, because its two pull-ups raced. A weak pull-up on the start node and capacitors on both latch nodes fix it.
 
 The VBPC diode first ran in weak inversion and tracked process the wrong way, leaving only 0.13 V across the unit source at ss. It is now a long strong-inversion device.
+
+Mismatch draws, OTA offset and block bias
+-----------------------------------------
+
+The OTA and the bias made their copies of kit MOS devices with ``m=``, so each group drew one mismatch sample. The kit scales the threshold sigma by 1/sqrt(m), but the width and length draws are taken once for the group. Every multiplied MOS of both cells is now a repeated instance (``XM3B_1`` to ``XM3B_5`` and so on). In ``bostra_ota`` these are the bias mirror and its NMOS diode (XMREF, XMNBT, XMNBB), the tail (XMTAIL), the loads (XM3T, XM3B, XM4T, XM4B), the output sources (XM7, XM8) and the common-mode tails (XM9, XM10). In ``bostra_bias`` they are the amplifier tail (XMTAIL), the sink reference (XMNC, XMN), the OTA and comparator sinks with their cascodes (XMOTA, XMOTAC, XMCMP, XMCMPC) and the VCM follower with its sink (XMFOL, XMFOLS). Without mismatch the ``ota_loop``, ``bias_loop``, ``startup`` and ``core`` figures are unchanged at tt, ss_cold and ff_hot.
+
+The first ``ota_offset`` deck solved an operating point with the comparator on the integrator outputs. The operating point failed on some mismatch samples, with the comparator and without it. ngspice then fell back to a transient operating point that ended with VCM and the OTA bias still charging, and the outputs read 0.22 V against a VCM of 0.46 V. The deck now starts the circuit from a 100 us supply ramp and measures at 1.19 ms, and a 50 fF load stands for the comparator as in ``ota_loop``.
+
+The OTA offset is still above the 0.5 mV of the plan's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - samples (seeds)
+     - mean
+     - sigma
+     - range
+   * - repeated instances
+     - 30 (1 to 30)
+     - -0.21 mV
+     - 0.61 mV
+     - -1.46 to +1.00 mV
+   * - copies with ``m=``
+     - 30 (1 to 30)
+     - +0.23 mV
+     - 0.46 mV
+     - -0.67 to +0.95 mV
+
+Both rows come from ``signoff sim signoff/bostra.toml ota_offset --corner tt --samples 30`` (``make offsets``). The two netlists draw different samples from the same seeds, and with 30 samples a sigma is known to about 13%, so the two figures do not show that the repeated instances raised the offset. The budget protects each half of a conversion from clipping, because before the chop a half balances at mu' shifted by 120 Vos / (VBE + 18 delta-VBE), which is 0.087 per mV. At 25 C and 45 C (mu' near 0.26 and 0.74) a half clips only beyond about 3 mV, five times the sigma, so the offset is not made a row.
+
+The chopper removes the offset to first order. Chop changes at the falling edge of CLKD that starts cycle len/2, so phase 2 integrates 128 times at each chop state, and the forced bit 0 of cycle 0 does not change that count because phase 2 of cycle 0 still integrates. What remains comes from the end of the conversion. The last phase 2 (cycle 255) integrates 120 Cu of sum-node offset that no decision counts, and the threshold of the last decision, referred to the Cint charge, moves by Cint Vos (40 Cu). Together they move the code by 80 Vos / (VBE + 18 delta-VBE), or 0.058 LSB per mV at tt and 27 C, where the offset before chopping would move it by about 22 LSB per mV. The charge that the input chopper switches move at the change adds to this. ``ota_offset`` measures that charge as the step of the Cint voltages across the change (mean +25 uV, sigma 84 uV, about 0.002 LSB), and prints the sum as ``residue_lsb``. Over the same 30 samples the residue is +0.012 LSB mean and 0.034 LSB sigma (range -0.056 to +0.081 LSB), which is 1.3e-4 of mu' and about 0.005 C. VBE + 18 delta-VBE changes by less than 5% over the corners, so most of the residue is a constant that the trim at 37 C removes. The comparator offset is outside the choppers and is not part of this figure.
+
+``ota_loop`` and ``array`` now bias each OTA from its own ``bostra_bias`` on the same supply, instead of an ideal 50 nA PTAT source and an ideal VCM. IOTA is then 50.2 nA at tt, 34.2 nA at ss_cold and 86.3 nA at ff_hot, and VCM is 411, 440 and 390 mV. The OTA rows still hold at every corner (``signoff sim signoff/bostra.toml ota_loop --corner tt,ss_cold,ff_hot``), with a DC gain of 81.7 dB or more and phase margins of 77.5 degrees (differential) and 76.3 degrees (common mode) or more, both at ff_hot. Over 10 mismatch samples at each corner (``signoff sim signoff/bostra.toml array``) alpha_error is at most 0.028% at tt, 0.034% at ss_cold and 0.020% at ff_hot. The unity-gain frequency in reset fell from 185 kHz to 127 kHz at ss_cold, below the 150 kHz of the plan's budget, because IOTA follows the bias to 34 nA where the ideal source gave 45 nA. Phase 2 still holds about ten time constants of the phase 2 loop (26.6 kHz) at ss_cold, and the OTA was not changed.
+
+The array bench kept every plot of its 96 small-signal solves, and a run reached 1.48 GB. The deck now saves only the integrator outputs and frees every plot after its row of ``gains.txt`` is written, and a run peaks at about 0.1 GB. Each solve also spent 1000 Newton iterations before gmin stepping took over, because the deck set ``itl1=1000``. With the default of 100 the figures are unchanged. Run side by side at tt, the new deck took 152 s of CPU and the old one 135 s, and the difference is the bias cell.
