@@ -2,22 +2,23 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all setup conversion test signoff clean
 
-all: cosim
+all: cosim layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 # one 256-cycle conversion at 37 C on the typical corner, about an hour of cpu
-conversion: setup cosim
+conversion: setup cosim layout
 	signoff sim signoff/bostra.toml conv --corner tt
 
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -56,3 +56,8 @@ I_u moved 1.3% from 1.1 to 1.3 V, about 0.09 C of the 0.1 C supply budget. The a
 The start-up released at about 0.1 nA on slow ramps and took 0.8 ms to recover at ss_cold after a 1 ms ramp. A threshold latch now holds the kick until about half the final current flows. The latch first powered up in the wrong state, because its two pull-ups raced. A weak pull-up on the start node and capacitors on both latch nodes fix it.
 
 The VBPC diode first ran in weak inversion and tracked process the wrong way, leaving only 0.13 V across the unit source at ss. It is now a long strong-inversion device.
+
+Array layout
+------------
+
+The first build of the drawing had 147 Metal3 minimum-area errors (M3.d) in Magic's own check and one Metal4 minimum-area error (M4.d). The gate contacts of the D and V inputs carried a via2 and a 0.3 um metal3 pad that joined no track, and the via stack that takes VSSA up to the dummy ring had 0.3 um metal3 and metal4 pads. The input gates now stop at metal2, and the stack has 0.6 um pads. The kit's KLayout deck then found no violation.

@@ -21,11 +21,6 @@ XMBHP BUSH PH2B LINE_H VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 XMBZA BUSZ PH2 BZM VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ t switch, BUSZ sits at LINE_L in phase 1
 XMBZB BZM PH2 LINE_Z VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBZC BZM PH2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up of the middle node
-
-* estimated wire loads
-XCWT TOP VSSA cparasitic c=60f
-XCWH BUSH VSSA cparasitic c=40f
-XCWZ BUSZ VSSA cparasitic c=40f
 .ends bostra_array
 
 .subckt bostra_array_column VDDA VSSA TOP LINE_L BUSH BUSZ PH1B DA VA DB VB
