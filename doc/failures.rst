@@ -92,3 +92,8 @@ The chopper removes the offset to first order. Chop changes at the falling edge 
 ``ota_loop`` and ``array`` now bias each OTA from its own ``bostra_bias`` on the same supply, instead of an ideal 50 nA PTAT source and an ideal VCM. IOTA is then 50.2 nA at tt, 34.2 nA at ss_cold and 86.3 nA at ff_hot, and VCM is 411, 440 and 390 mV. The OTA rows still hold at every corner (``signoff sim signoff/bostra.toml ota_loop --corner tt,ss_cold,ff_hot``), with a DC gain of 81.7 dB or more and phase margins of 77.5 degrees (differential) and 76.3 degrees (common mode) or more, both at ff_hot. Over 10 mismatch samples at each corner (``signoff sim signoff/bostra.toml array``) alpha_error is at most 0.028% at tt, 0.034% at ss_cold and 0.020% at ff_hot. The unity-gain frequency in reset fell from 185 kHz to 127 kHz at ss_cold, below the 150 kHz of the plan's budget, because IOTA follows the bias to 34 nA where the ideal source gave 45 nA. Phase 2 still holds about ten time constants of the phase 2 loop (26.6 kHz) at ss_cold, and the OTA was not changed.
 
 The array bench kept every plot of its 96 small-signal solves, and a run reached 1.48 GB. The deck now saves only the integrator outputs and frees every plot after its row of ``gains.txt`` is written, and a run peaks at about 0.1 GB. Each solve also spent 1000 Newton iterations before gmin stepping took over, because the deck set ``itl1=1000``. With the default of 100 the figures are unchanged. Run side by side at tt, the new deck took 152 s of CPU and the old one 135 s, and the difference is the bias cell.
+
+Array layout
+------------
+
+The first build of the drawing had 147 Metal3 minimum-area errors (M3.d) in Magic's own check and one Metal4 minimum-area error (M4.d). The gate contacts of the D and V inputs carried a via2 and a 0.3 um metal3 pad that joined no track, and the via stack that takes VSSA up to the dummy ring had 0.3 um metal3 and metal4 pads. The input gates now stop at metal2, and the stack has 0.6 um pads. The kit's KLayout deck then found no violation.
