@@ -2,8 +2,7 @@
 * a deck defines the enable time ten and the conversion length bits len1 and len0
 
 * both supplies ramp from zero, so the operating point is the unpowered circuit and every
-* latch and the bias start-up come up as on silicon. the decks set xtrtol=7, the analog
-* default that xspice would otherwise cut to 1
+* latch and the bias start-up come up as on silicon
 .options method=gear reltol=1e-3
 
 * supplies

@@ -51,3 +51,41 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - Not built yet. The model must compute the trim from simulated codes at 37 C, with the estimated noise and the number of conversions that the user is told to average.
      - ``inaccuracy_high`` and ``inaccuracy_low`` (pending)
+
+Review of the first circuit
+---------------------------
+
+The first landed circuit was read as a netlist and run again in CI, and these cases came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Whole-circuit transients stopped with "timestep too small" unless the step was capped, and each cap moved the failure. The clip run at slow MOS, wcs passives, 1.3 V and 0 C stopped at 0.6875 ms.
+     - serious
+     - The PULSE clock asked for a breakpoint 1.4e-20 s after its sixth rising edge, so the clock is now written edge by edge. The operating point at full supply failed and fell back to a transient one, so both supplies now ramp from zero. xtrtol is 3, because at 7 the steps crossed the start of the OTA and stopped the run. ``cshunt`` and ``abstol=1e-11`` are gone. The measurements are in the failures note on whole-circuit numerics.
+     - ``conv``, ``clip`` and ``power`` at every locked corner, and ``clip`` at the four crossings (``make crossings``)
+   * - The 256-cycle conversion started after the 30 array runs, so CI ran about 70 minutes.
+     - moderate
+     - The locked rows now put the longest runs first.
+     - CPU table in the README
+   * - MOS copies made with ``m=`` in the OTA and the bias shared one mismatch draw.
+     - moderate
+     - Every such copy is a repeated instance.
+     - ``ota_offset`` over 30 samples (``make offsets``), ``alpha_error`` over 10 samples at each corner
+   * - ``ota_loop`` and the array bench fed the OTA an ideal 50 nA PTAT current, while ``bostra_bias`` gives 34 to 86 nA over the crossings.
+     - moderate
+     - Each OTA in those benches has its own ``bostra_bias``.
+     - ``ota_loop`` and ``array`` at every locked corner and at the crossings
+   * - The array bench kept every plot of its solves, about 1.4 GB a run, too much for eight runs of the extracted array.
+     - moderate
+     - The deck saves the integrator outputs only and frees every plot after its row.
+     - peak memory of one run (0.1 GB), recorded in the failures note
+   * - The comparator and the clock generator had no bench of their own, so no short run showed the strobe window, the non-overlap gap or the logic clock delay.
+     - moderate
+     - ``comparator`` and ``clkgen`` benches with their own rows. The first runs found the strobe window opening before phase 1 and the slave latch of the comparator taking a stale state, both now mended.
+     - rows ``comparator_*`` and ``clkgen_*`` at every locked corner and at the crossings
