@@ -15,9 +15,13 @@ XME1AN E1B A1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XME1AP E1B A1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XME1BN PH1E E1B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two top switches
 XME1BP PH1E E1B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* the second pair lags PH1E by a few ns, so the top plate always opens before the bottom plates
-XMP1AN PH1B PH1E VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow on purpose, lags PH1E
-XMP1AP PH1B PH1E VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* the bottom plate pair is driven through two long inverters, so PH1E is fully low before PH1B starts to rise
+XML1AN L1B PH1E VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, a few ns of lag at every corner
+XML1AP L1B PH1E VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML1BN L1 L1B VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XML1BP L1 L1B VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1AN PH1B L1 VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow edge
+XMP1AP PH1B L1 VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP1BN PH1 PH1B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 24 blocks and the reset gate
 XMP1BP PH1 PH1B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
@@ -37,8 +41,12 @@ XME2AN E2B A2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XME2AP E2B A2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XME2BN PH2E E2B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two top switches
 XME2BP PH2E E2B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP2AN PH2B PH2E VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow on purpose, lags PH2E
-XMP2AP PH2B PH2E VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XML2AN L2B PH2E VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XML2AP L2B PH2E VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2BN L2 L2B VSSA VSSA sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XML2BP L2 L2B VDDA VDDA sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2AN PH2B L2 VSSA VSSA sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow edge
+XMP2AP PH2B L2 VDDA VDDA sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP2BN PH2 PH2B VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the phase 2 bus switches
 XMP2BP PH2 PH2B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
@@ -50,15 +58,16 @@ XMG2BN G2 G2S VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u
 XMG2BP G2 G2S VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * strobe window
-* STROBE opens one gap after PH2 opens and closes when the logic clock delay node passes about a third of the
-* supply, roughly 1 us later, so the comparator output changes once a cycle while the analog side is quiet
+* STROBE opens once PH1B is low and closes when the logic clock delay node passes about a third of the
+* supply, 1 to 3 us later, so the comparator output changes once a cycle while the analog side is quiet.
+* gating by PH1B rather than G2 keeps the window inside phase 1, because G2 falls a few gates before PH1 rises
 XMSTA STROBE TRIPN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSTB STROBE G2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSTB STROBE PH1B VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSTC STROBE TRIPN STM VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMSTD STM G2 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMSTD STM PH1B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * logic clock delay
-* four 20 um devices in series charge 0.8 pF, so CLKD lags CLK by about 2 us (1 to 5 us over corners)
+* four 20 um devices in series charge 0.8 pF, so CLKD lags CLK by 2.4 to 3.5 us over the corners
 XMDN1 CD1 CLKP DN1 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved delay stack
 XMDN2 DN1 CLKP DN2 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDN3 DN2 CLKP DN3 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u

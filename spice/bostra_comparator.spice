@@ -30,18 +30,38 @@ XMIBP FEED HOLDB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 XMFN FEED STROBEB HOLD VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFP FEED STROBE HOLD VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* master output
+* the slave reads its own buffer, so the charge of the old slave state lands outside the master loop
+* just as the master starts to regenerate
+XMQN MASTER HOLDB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMQP MASTER HOLDB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * slave latch
-* takes the regenerated master state as STROBE closes, so BIT changes once a cycle and never sits between levels
-XMKN HOLDB STROBEB SLAVE VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMKP HOLDB STROBE SLAVE VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* takes the regenerated master state as STROBE closes, so BIT changes once a cycle and never sits between levels.
+* its own feedback is weak, so while STROBE and the local STROBEB overlap on a slow edge the master buffer
+* always wins
+XMKN MASTER STROBEB SLAVE VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKP MASTER STROBE SLAVE VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJAN SLAVEB SLAVE VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJAP SLAVEB SLAVE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMJBN SFEED SLAVEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ feedback
-XMJBP SFEED SLAVEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMJBN SFEED SLAVEB VSSA VSSA sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak feedback, loses to MASTER
+XMJBP SFEED SLAVEB VDDA VDDA sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMGN SFEED STROBE SLAVE VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMGP SFEED STROBEB SLAVE VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output buffer
-XMON BIT SLAVEB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the logic input
-XMOP BIT SLAVEB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON BIT SLAVE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the logic input
+XMOP BIT SLAVE VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
+* each latch node gets its short wire, which also keeps a long time step from flipping a latch in simulation
+XCW1 SECOND VSSA cparasitic c=2f
+XCW2 HOLD VSSA cparasitic c=2f
+XCW3 HOLDB VSSA cparasitic c=2f
+XCW4 FEED VSSA cparasitic c=2f
+XCW5 SLAVE VSSA cparasitic c=2f
+XCW6 SLAVEB VSSA cparasitic c=2f
+XCW7 SFEED VSSA cparasitic c=2f
+XCW8 MASTER VSSA cparasitic c=2f
+XCW9 STROBEB VSSA cparasitic c=2f
 .ends bostra_comparator
