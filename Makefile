@@ -22,3 +22,5 @@ signoff: setup cosim
 
 clean:
 	rm -rf build
+
+include mk/crossings.mk
