@@ -22,10 +22,12 @@ Xota_ref4 iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u 
 * each side rides on VCM and moves in phase 2 with 5 us edges, the settling of the integrator, behind the
 * ota's output resistance and the 0.8 pF integrating capacitor. decisions: +small -small +large -small -large +small
 Vinp inp_src vcm pwl(0 0 20u 0 25u {small/2} 145u {small/2} 150u {-small/2} 270u {-small/2} 275u {large/2}
-+ 395u {large/2} 400u {-small/2} 520u {-small/2} 525u {-large/2} 645u {-large/2} 650u {small/2})
++ 395u {large/2} 400u {-small/2} 520u {-small/2} 525u {-large/2} 645u {-large/2} 650u {small/2} 705u {small/2} 710u 0)
 Vinn inn_src vcm pwl(0 0 20u 0 25u {-small/2} 145u {-small/2} 150u {small/2} 270u {small/2} 275u {-large/2}
-+ 395u {-large/2} 400u {small/2} 520u {small/2} 525u {large/2} 645u {large/2} 650u {-small/2})
-Vtrim inp_trim inp_src 0
++ 395u {-large/2} 400u {small/2} 520u {small/2} 525u {large/2} 645u {large/2} 650u {-small/2} 705u {-small/2} 710u 0)
+
+* offset ramps in the next phase 2, up and then down at 1.6 mV/us
+Vtrim inp_trim inp_src pwl(0 0 762u 0 765u -20m 790u 20m 792u 20m 817u -20m 819u 0)
 Rinp inp_trim vop 100k
 Rinn inn_src von 100k
 Xcip vop 0 cap_cmim w=23u l=23u
@@ -43,11 +45,11 @@ Xclkd_n clkd_buffered clkd 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p 
 Xclkd_p clkd_buffered clkd vdda vdda sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
 Xclkd_wire clkd 0 cparasitic c=20f
 
-* the step is capped at 0.1 us because with 2 us the opaque master latch flipped by itself in a quiet phase 2
+* the step is capped at 0.1 us, because with 2 us the opaque master latch flipped by itself in a quiet phase 2
 * in one mismatch sample, and did not with the smaller cap
 .control
-save v(vdda) v(clk) v(clkd) v(bit) v(strobe) v(vop) v(von) v(xcmp.second)
-tran 20n 710u 0 0.1u
+save v(vdda) v(clk) v(clkd) v(bit) v(strobe) v(inp_trim) v(inp_src) v(xcmp.second)
+tran 20n 820u 0 0.1u
 let low = 0.1*v(vdda)[0]
 let half = 0.5*v(vdda)[0]
 let high = 0.9*v(vdda)[0]
@@ -99,11 +101,12 @@ let changes_max = max(changes_max, before_first)
 echo "errors = $&errors"
 echo "changes_max = $&changes_max"
 
-* input offset, where the second stage crosses mid-supply with the strobe closed
-dc vtrim -50m 50m 0.05m
-let half = 0.5*v(vdda)[0]
-meas dc offset when v(xcmp.second)=$&half cross=1
-let offset_mv = 1e3*offset
+* input offset, where the second stage crosses mid-supply, the mean of the rising and falling ramps
+* a dc sweep is not used, because its operating point can find the bias in its zero-current state
+let trim = v(inp_trim) - v(inp_src)
+meas tran rising find trim when v(xcmp.second)=$&half fall=1 from=765u to=790u
+meas tran falling find trim when v(xcmp.second)=$&half rise=1 from=792u to=817u
+let offset_mv = 1e3*(rising + falling)/2
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -15,7 +15,8 @@ CORNER_TEXT = {
     "ff_wcs_1v1_70c": "fast MOS, wcs passives and HBT, 1.1 V, 70 C",
 }
 
-ROW_LINE = re.compile(r"^row (\S+), (met|missed|failed)[^:]*: (\S+) (\S+) \(([^)]*)\) at (\S+)")
+ROW_LINE = re.compile(r"^row (\S+), (met|missed)[^:]*: (\S+) (\S+) \(([^)]*)\) at (\S+)")
+UNMEASURED_LINE = re.compile(r"^row (\S+), (not measured|failed)")
 EXIT_LINE = re.compile(r"^exit (\d+)$")
 
 
@@ -36,13 +37,16 @@ def read_run(path, corner):
     for line in lines[1:-1]:
         match = ROW_LINE.match(line)
         if not match:
+            unmeasured = UNMEASURED_LINE.match(line)
+            if unmeasured:
+                rows[unmeasured.group(1)] = {"verdict": unmeasured.group(2), "value": "", "unit": "", "limit": ""}
             continue
         name, verdict, value, unit, limit, where = match.groups()
         if where.rstrip(";") != corner:
             raise CrossingError(f"{path}: row {name} was judged at {where}, not at {corner}")
         rows[name] = {"verdict": verdict, "value": value, "unit": unit, "limit": limit}
     errors = [line for line in lines[1:-1] if "SIGNOFF ERROR" in line or "found nothing" in line
-              or "Error" in line or "no line" in line]
+              or "Error" in line or "no line" in line or "too small" in line]
     run = {"command": lines[0], "exit": int(status.group(1)), "rows": rows, "errors": errors}
     if run["exit"] == 0 and not rows:
         raise CrossingError(f"{path}: the run ended well but judged no row")
@@ -66,7 +70,7 @@ def cell(run, row):
         return "not yet run"
     if row in run["rows"]:
         entry = run["rows"][row]
-        return f"{entry['value']} {entry['verdict']}"
+        return f"{entry['value']} {entry['verdict']}".strip()
     return "failed"
 
 
@@ -82,11 +86,16 @@ def render(runs, benches=BENCHES, crossings=CROSSINGS):
         if not names:
             names = [None]
         for name in names:
-            units = {runs[bench, corner]["rows"][name]["unit"] for corner in crossings
-                     if (bench, corner) in runs and name in runs[bench, corner]["rows"]}
-            limits = {runs[bench, corner]["rows"][name]["limit"] for corner in crossings
-                      if (bench, corner) in runs and name in runs[bench, corner]["rows"]}
-            label = f"{name} ({', '.join(sorted(units))}, {', '.join(sorted(limits))})" if name else "(no row judged)"
+            entries = [runs[bench, corner]["rows"][name] for corner in crossings
+                       if (bench, corner) in runs and name in runs[bench, corner]["rows"]]
+            units = {entry["unit"] for entry in entries if entry["unit"]}
+            limits = {entry["limit"] for entry in entries if entry["limit"]}
+            if not name:
+                label = "(no row judged)"
+            elif units or limits:
+                label = f"{name} ({', '.join(sorted(units) + sorted(limits))})"
+            else:
+                label = name
             rows.append([bench, label] + [cell(runs.get((bench, corner)), name) for corner in crossings])
 
     header = ["bench", "row (unit, limit)"] + crossings
@@ -127,7 +136,10 @@ def render(runs, benches=BENCHES, crossings=CROSSINGS):
         text.append(f"- ``{bench}`` at ``{corner}``, made by ``{run['command']}``:")
         for name, entry in run["rows"].items():
             if entry["verdict"] != "met":
-                text.append(f"  row {name} {entry['verdict']} with {entry['value']} {entry['unit']} ({entry['limit']}).")
+                if entry["value"]:
+                    text.append(f"  row {name} {entry['verdict']} with {entry['value']} {entry['unit']} ({entry['limit']}).")
+                else:
+                    text.append(f"  row {name} {entry['verdict']}.")
         for line in run["errors"][:3]:
             text.append(f"  ``{line.strip()}``")
     return "\n".join(text) + "\n"

@@ -56,3 +56,20 @@ I_u moved 1.3% from 1.1 to 1.3 V, about 0.09 C of the 0.1 C supply budget. The a
 The start-up released at about 0.1 nA on slow ramps and took 0.8 ms to recover at ss_cold after a 1 ms ramp. A threshold latch now holds the kick until about half the final current flows. The latch first powered up in the wrong state, because its two pull-ups raced. A weak pull-up on the start node and capacitors on both latch nodes fix it.
 
 The VBPC diode first ran in weak inversion and tracked process the wrong way, leaving only 0.13 V across the unit source at ss. It is now a long strong-inversion device.
+
+Comparator and clock generator benches
+--------------------------------------
+
+In its own bench at ss_cold the comparator read -1 mV after +200 mV as a one, and BIT crossed the logic threshold twice in one cycle. The slave latch read HOLDB, the output of the master's long-channel inverter, and its own feedback inverter was as strong as that inverter. While STROBE and the comparator's local STROBEB overlapped on the slow STROBE edge, the slave wrote its old state back into the master. The slave feedback inverter is now weak (0.15 um by 1 um), and the slave reads a buffer of its own.
+
+With 2 fF wire loads added to the latch nodes, the first +1 mV decision at ss_cold came out as a zero. As STROBE closed, the charge of the old slave state landed on FEED, the master's own feedback node, just as the master began to regenerate. The buffer MASTER now stands between master and slave, so that charge lands outside the master loop.
+
+Latches flipped by themselves in simulation when the time step grew. With no wire loads at ss_cold, BIT changed three times in a cycle with STROBE high. In mismatch sample 5 at tt (seed 5) the master, held by its own feedback, flipped in a quiet phase 2 with a 2 us step cap, and did not with 0.1 us. Each latch node now has its 2 fF wire load, and the comparator bench caps the step at 0.1 us. The whole-circuit decks step up to 3 to 5 us and were not checked for this.
+
+STROBE opened 1.8 ns before phase 1 at tt, because the window was gated by G2, which falls a few gates before PH1B. It is now gated by PH1B and opens 5.4 to 7.3 ns after the first phase 1 line moves.
+
+PH1E and PH2E reached 10% of VDDA only 0.2 to 0.4 ns before PH1B and PH2B had moved 10% at tt, because a single inverter separated them. Two long-channel inverters now drive each bottom plate pair, and the lead is 3.9 to 4.8 ns at the locked corners.
+
+The first offset figure of the comparator bench came from a dc sweep after the transient. In mismatch sample 2 at tt that operating point found ``bostra_bias`` in its zero-current state (ICMP at 1.0 V, VCM at 38 mV) and read -5.3 mV, while the transient of the same sample decided +1 mV and -1 mV correctly. The offset is now taken in the transient from two slow input ramps in a phase 2, as the mean of the rising and the falling crossing of the second stage output. Any bench that takes figures from a fresh operating point must check that the bias has started, as ``bias_loop`` does.
+
+A breakpoint of that ramp placed at the instant of a CLK edge stopped the transient at tt with "timestep too small" on node clk. The ramp now starts 2 us after the edge.

@@ -81,3 +81,15 @@ def test_missing_or_empty_folder_fails(tmp_path, capsys):
     assert crossings.main([str(tmp_path / "absent")]) == 1
     assert crossings.main([str(tmp_path)]) == 1
     assert "no run" in capsys.readouterr().err
+
+
+def test_unmeasured_row_is_a_failure_with_its_reason(tmp_path):
+    reason = "ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000760009"
+    lines = [COMMAND, f"clkgen ss_bcs_1v1_0c: {reason}",
+             f"row clkgen_gap, not measured: 1 of 1 runs gave no value: at ss_bcs_1v1_0c, {reason}", "exit 1"]
+    write_log(tmp_path, "clkgen.ss_bcs_1v1_0c.log", lines)
+    runs = crossings.collect(tmp_path)
+    assert crossings.cell(runs["clkgen", "ss_bcs_1v1_0c"], "clkgen_gap") == "not measured"
+    text = crossings.render(runs)
+    assert "row clkgen_gap not measured." in text
+    assert "Timestep too small" in text
