@@ -24,3 +24,5 @@ signoff: setup cosim layout
 
 clean:
 	rm -rf build
+
+include mk/crossings.mk
