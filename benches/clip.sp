@@ -1,6 +1,6 @@
 clip: conversion from a supply ramp with the integrator at a rail, transistors
 * a 16-cycle conversion at the corner temperature, against the ideal code of the sampled core voltages clipped to 0 to 15
-.param ten=1u len1=1 len0=0
+.param ten=20u len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
 * both integrating capacitors start charged to a full rail
@@ -9,8 +9,6 @@ clip: conversion from a supply ramp with the integrator at a rail, transistors
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-* xspice would cut trtol to 1; at 7 the steps crossed the start of the ota and stopped the run
-set xtrtol=3
 tran 1u 4.4m 0 5u
 rusage all
 set wr_singlescale

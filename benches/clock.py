@@ -1,9 +1,9 @@
-"""Write benches/clock.inc, the 8 kHz clock of the whole-circuit decks, as an explicit PWL source.
+"""Write benches/clock.inc, the 8 kHz clock of the whole-circuit decks, as a PWL source.
 
-ngspice's PULSE source finds its place in the period with floor((t - td) / per). For td = 62.5 us and
-per = 125 us that quotient falls one unit short at some rising edges (the sixth, at 687.5 us, among them),
-and the source then asks for a breakpoint about 1e-20 s later, which forces a step below the minimum and
-stops the run with "timestep too small". Every edge is therefore written out here.
+ngspice's PULSE source finds its place in the period with floor((t - td) / per), which for
+td = 62.5 us and per = 125 us falls one short at some rising edges (687.5 us among them). It then
+asks for a breakpoint 1e-20 s later and the run stops with "timestep too small", so every edge is
+written out here.
 """
 
 import argparse

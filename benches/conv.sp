@@ -1,13 +1,11 @@
 conv: whole-circuit conversion, transistors, 37 C
 * one 256-cycle conversion after the 16-cycle start-up wait, against the code that the sampled core voltages predict
-.param ten=10u len1=0 len0=0
+.param ten=20u len1=0 len0=0
 .include $ROOT/benches/harness.inc
 
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-* xspice would cut trtol to 1; at 7 the steps crossed the start of the ota and stopped the run
-set xtrtol=3
 tran 1u 34.2m 0 5u
 rusage all
 set wr_singlescale

@@ -1,13 +1,14 @@
 * whole-circuit harness: supplies, clock, enable, control logic through d_cosim, and the device under test
-* a deck defines the enable time ten and the conversion length bits len1 and len0
+* a deck defines the enable time ten, after the 10 us supply ramp, and the conversion length bits len1 and len0
 
-* both supplies ramp from zero, so the operating point is the unpowered circuit and every
-* latch and the bias start-up come up as on silicon
-.options method=gear reltol=1e-3
+* both supplies ramp from zero, so the operating point is the unpowered circuit, and EN rises
+* after the ramp, before the first CLK edge, so the bias and the OTA start at full supply.
+* chgtol is ten times the default, because the default charge floor set the step of every small node
+.options method=gear reltol=1e-3 chgtol=1e-13
 
 * supplies
-Vdda vdda 0 pwl(0 0 100u {vdd})
-Vddd vddd 0 pwl(0 0 100u {vddd})
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Vddd vddd 0 pwl(0 0 10u {vddd})
 
 * clock and enable
 .include $ROOT/benches/clock.inc

@@ -1,12 +1,10 @@
 power: analog supply power of the whole circuit while converting, transistors
-.param ten=10u len1=1 len0=0
+.param ten=20u len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
 .control
 set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-* xspice would cut trtol to 1; at 7 the steps crossed the start of the ota and stopped the run
-set xtrtol=3
 tran 1u 4.4m 0 5u
 rusage all
 set wr_singlescale

@@ -114,7 +114,8 @@ def render(runs, benches=BENCHES, crossings=CROSSINGS):
         "",
         "Each block's shortest bench runs once at the crossings of the specification's ranges, which the",
         "configuration ``crossings/crossings.toml`` adds to the locked corners. The figures are from the",
-        "schematic, and each cell gives the value and the verdict of ``signoff sim`` at that crossing.",
+        "schematics, with ``bostra_array`` extracted from its drawn layout, and each cell gives the value",
+        "and the verdict of ``signoff sim`` at that crossing.",
         "",
     ]
     text += [f"- ``{corner}``: {CORNER_TEXT[corner]}" for corner in crossings]

@@ -56,16 +56,16 @@ The rows not yet met or not yet built are listed in `signoff/pending`, which CI 
 
 The project needs the `signoff` command, which judges every row of the specification over the locked corners and mismatch. It is a tool of this workplace and is not part of the project. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The configuration is `signoff/bostra.toml`. It includes `signoff/bostra.limits.toml`, an unchanged copy of the locked limits. It lists the seven leaf cells, and the whole-circuit decks include `spice/bostra_top.spice` themselves.
+There are two configurations. `signoff/bostra.toml` (kind models) holds every locked row. It includes `signoff/bostra.limits.toml`, an unchanged copy of the locked limits, lists the seven leaf cells, and simulates `bostra_array` from its drawn layout. The whole-circuit decks include `spice/bostra_top.spice` themselves. `signoff/array.toml` (kind analog) holds the drawn array alone, with the kit's DRC deck, LVS, extraction and the alpha error of the extracted array at the three locked corners. `crossings/crossings.toml` adds the four crossings of the specification's ranges to `signoff/bostra.toml` for `make crossings`, outside CI.
 
 ## Use
 
-Two commands set up everything on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog and signoff):
+Two commands set up everything on a fresh machine with the tools of this workplace (ngspice, Icarus Verilog, Magic and signoff):
 
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. A conversion takes about an hour of CPU (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour of CPU (see below).
 
 ## Pins
 
@@ -112,11 +112,11 @@ Every cell is a hand-written subcircuit in `spice/`, one file each, on the kit's
 |---|---|---|
 | bostra_bias | VDDA VSSA EN VBP VBPC VCM IOTA ICMP | delta-VBE/R PTAT reference (3 against 24 npn13G2, rhigh), amplifier, start-up latch, unit-source replicas, VCM follower, 50 nA sinks |
 | bostra_core | VDDA VSSA VBP VBPC SEL0..SEL6 SWAP LINE_L LINE_H LINE_Z | 7 cascoded 45 nA unit sources steered to transistor A or B, 10 npn13G2 per transistor, sensing crossbar |
-| bostra_array | VDDA VSSA TOP LINE_L LINE_H LINE_Z PH1B PH2 PH2B D0..D23 V0..V23 | 120 cap_cmim units (20 fF) in 12 columns of 10, block switches and their drivers, phase 2 bus switches |
+| bostra_array | VDDA VSSA TOP LINE_L LINE_H LINE_Z PH1B PH2 PH2B D0..D23 V0..V23 | 120 cap_cmim units (20 fF) in 12 columns of 10, block switches and their drivers, phase 2 bus switches; drawn (`layout/bostra_array.tcl`) |
 | bostra_sc | VDDA VSSA TOP VCM SUMP SUMN INP INN OUTP OUTN VOP VON PH1 PH1E PH2E RST CHOP | top-plate switches, 120-unit dummy, 0.8 pF Cint pair, reset gated by PH1, input and output choppers |
 | bostra_ota | VDDA VSSA INP INN OUTP OUTN VCM IOTA | Miller two-stage fully differential OTA, PMOS inputs, continuous common-mode feedback to VCM |
-| bostra_comparator | VDDA VSSA INP INN STROBE ICMP BIT | PMOS-input preamplifier with mirror load, current-limited second stage, master latch transparent in the STROBE window, slave latch driving BIT |
-| bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (55 to 93 ns gap), early top-plate phases, a 1.2 to 2.7 us STROBE window early in phase 1, CLKD 2.0 to 3.5 us after CLK |
+| bostra_comparator | VDDA VSSA INP INN STROBE ICMP BIT | PMOS-input preamplifier with mirror load, current-limited second stage, master latch transparent in the STROBE window, buffered into a slave latch with weak feedback that drives BIT |
+| bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (53 to 90 ns gap), top-plate phases leading the bottom-plate phases by 3.8 to 4.8 ns, a 1.2 to 2.7 us STROBE window gated by PH1B, CLKD 2.0 to 3.5 us after CLK |
 | bostra_top | VDDA VSSA CLK EN SEL0..SEL6 SWAP RST CHOP BIT CLKD D0..D23 V0..V23 | wiring of the cells above |
 
 The control logic is `rtl/bostra_ctrl.sv`, one synthesisable module clocked by CLKD. It holds int_rst for 16 cycles after rst_n or en rises, resets the integrator once per conversion (int_rst falls on the rising edge of CLKD in cycle 0), forces bit 0 in cycle 0, keeps a BDWA pointer, a source index and a swap bit for each bit value, changes the chop state at cycle len/2, and loads the count of ones into code with a one-cycle done pulse at the falling edge of cycle len - 1. The comparator input is named `bit_in`, because `bit` is a SystemVerilog keyword. `len` selects 256 (0), 128 (1) or 16 (2) cycles. `sel[i]` high sends unit source i to transistor A, and swap high makes B the low-current transistor.
@@ -143,15 +143,18 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | bench | rows | what it runs |
 |---|---|---|
 | conv | conversion_typical | whole circuit at tt and 37 C, 16-cycle wait and one 256-cycle conversion; code against 255 mu' + 0.5 from the sampled core voltages |
-| clip | conversion_corners | whole circuit from a 100 us supply ramp with both Cint charged to a rail, one 16-cycle conversion at the corner temperature, against the clipped ideal code |
+| clip | conversion_corners | whole circuit from a supply ramp with both Cint charged to a rail, one 16-cycle conversion at the corner temperature, against the clipped ideal code |
 | power | analog_power | whole circuit, mean VDDA power over a 16-cycle conversion |
 | ota_loop | ota_dc_gain, ota_phase_margin, cmfb_phase_margin | OTA in the reset, phase 1 and phase 2 configurations of the integrator, Tian injection for the differential loop |
 | bias_loop | bias_loop_phase_margin | amplifier loop of the PTAT reference (Blackman's relation at VBP) |
 | startup | bias_startup | bias from a 100 us supply ramp until the unit current stays within 1% |
 | array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
 | core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states |
+| comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
+| clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
+| ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
 
-The decks for the whole circuit set `cshunt=1e-16` (0.1 fF on every node) and `abstol=1e-11`, and `power` also uses backward Euler. Without them the npn13G2 model stopped the transient with "timestep too small" at switching edges, and that failure is not fully understood (see `doc/failures.rst`). ngspice forces trtol to 1 once the XSPICE logic is present, and the decks keep that, because a coarser step changed the conversion result.
+The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp. The clock is an explicit PWL source (`benches/clock.inc`, written by `benches/clock.py`), because ngspice's PULSE source misplaces a breakpoint at some edges. The decks run gear integration at reltol 1e-3 with a tenfold chgtol and a 5 us step cap, and keep the trtol of 1 that ngspice sets once XSPICE devices are present. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
 
 ### CPU time
 
@@ -173,6 +176,8 @@ The whole-circuit benches are the long ones. ngspice keeps trtol at 1 once XSPIC
 
 - `doc/design_review.rst`: the review table of the plan, with the fix and the covering bench of each case.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
+- `doc/crossings.rst`: each block's shortest bench at the four crossings of the specification's ranges, generated by `make crossings`.
+- `doc/bostra_array_layout.png`: the drawn array, rendered by `make layout-png`.
 - `signoff/pending`: every row that is not met yet and every part not built yet.
 
 ## References
