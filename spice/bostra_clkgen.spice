@@ -67,15 +67,10 @@ XMSTC STROBE TRIPN STM VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3
 XMSTD STM PH1B VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * logic clock delay
-* four 20 um devices in series charge 0.8 pF, so CLKD lags CLK by 2.4 to 3.5 us over the corners
-XMDN1 CD1 CLKP DN1 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved delay stack
-XMDN2 DN1 CLKP DN2 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDN3 DN2 CLKP DN3 VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDN4 DN3 CLKP VSSA VSSA sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDP1 CD1 CLKP DP1 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ wider than n for mobility
-XMDP2 DP1 CLKP DP2 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDP3 DP2 CLKP DP3 VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDP4 DP3 CLKP VDDA VDDA sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* one 80 um device on each side charges 0.8 pF, so CLKD lags CLK by a few us. the stack of four 20 um
+* devices that it replaces pumped its inner nodes to 2.8 V at every CLK edge
+XMDN CD1 CLKP VSSA VSSA sg13_lv_nmos w=0.15u l=80u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved, one device so no inner node floats
+XMDP CD1 CLKP VDDA VDDA sg13_lv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ wider than n for mobility
 XCD CD1 VSSA cap_cmim w=23u l=23u $ 0.8 pF
 XMTRN TRIP CD1 VSSA VSSA sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong n, trips near a third of the supply
 XMTRP TRIP CD1 VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak p, limits crowbar on the slow edge
