@@ -1,6 +1,6 @@
 clip: conversion from a supply ramp with the integrator at a rail, transistors
 * a 16-cycle conversion at the corner temperature, against the ideal code of the sampled core voltages clipped to 0 to 15
-.param ten=20u len1=1 len0=0
+.param len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
 * both integrating capacitors start charged to a full rail

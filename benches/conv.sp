@@ -1,6 +1,6 @@
 conv: whole-circuit conversion, transistors, 37 C
 * one 256-cycle conversion after the 16-cycle start-up wait, against the code that the sampled core voltages predict
-.param ten=20u len1=0 len0=0
+.param len1=0 len0=0
 .include $ROOT/benches/harness.inc
 
 .control

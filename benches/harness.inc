@@ -1,5 +1,5 @@
 * whole-circuit harness: supplies, clock, enable, control logic through d_cosim, and the device under test
-* a deck defines the enable time ten, after the 10 us supply ramp, and the conversion length bits len1 and len0
+* a deck defines the conversion length bits len1 and len0
 
 * both supplies ramp from zero, so the operating point is the unpowered circuit, and EN rises
 * after the ramp, before the first CLK edge, so the bias and the OTA start at full supply.
@@ -11,9 +11,8 @@ Vdda vdda 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 10u {vddd})
 
 * clock and enable
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/stimulus.inc
 Rclk clk_src clk 1k
-Ven en_src 0 pwl(0 0 {ten} 0 {ten+1u} {vddd})
 Ren en_src en 10k
 Vlen1 len1 0 {len1*vddd}
 Vlen0 len0 0 {len0*vddd}

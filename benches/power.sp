@@ -1,5 +1,5 @@
 power: analog supply power of the whole circuit while converting, transistors
-.param ten=20u len1=1 len0=0
+.param len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
 .control
