@@ -9,7 +9,8 @@ clip: conversion from a supply ramp with the integrator at a rail, transistors
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-tran 1u 4.4m 0 5u
+* a 1 us step cap, because with 5 us runs stopped about 80 ns after a rising CLK edge
+tran 1u 4.4m 0 1u
 rusage all
 set wr_singlescale
 set wr_vecnames
