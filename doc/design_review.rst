@@ -67,7 +67,7 @@ The first landed circuit was read as a netlist and run again in CI, and these ca
      - Covered by
    * - Whole-circuit transients stopped with "timestep too small" unless the step was capped, and each cap moved the failure. The clip run at slow MOS, wcs passives, 1.3 V and 0 C stopped at 0.6875 ms.
      - serious
-     - The PULSE clock asked for a breakpoint 1.4e-20 s after its sixth rising edge, so the clock is now written edge by edge. The operating point at full supply failed and fell back to a transient one, so both supplies now ramp from zero. xtrtol is 3, because at 7 the steps crossed the start of the OTA and stopped the run. ``cshunt`` and ``abstol=1e-11`` are gone. The measurements are in the failures note on whole-circuit numerics.
+     - The PULSE clock asked for a breakpoint 1.4e-20 s after its sixth rising edge, so the clock is now written edge by edge. The operating point at full supply failed and fell back to a transient one, so both supplies now ramp from zero, EN rises after the ramp and the step is held under 0.25 us through the start. Long accepted steps left points from which no step converged, so trtol stays at 1, xtrtol is no longer set and the step is capped at 1 us. ``cshunt`` and ``abstol=1e-11`` are gone. The cause of the stops after a rising CLK edge was not found. The measurements are in the failures note on whole-circuit numerics.
      - ``conv``, ``clip`` and ``power`` at every locked corner, and ``clip`` at the four crossings (``make crossings``)
    * - The 256-cycle conversion started after the 30 array runs, so CI ran about 70 minutes.
      - moderate

@@ -116,7 +116,7 @@ Every cell is a hand-written subcircuit in `spice/`, one file each, on the kit's
 | bostra_sc | VDDA VSSA TOP VCM SUMP SUMN INP INN OUTP OUTN VOP VON PH1 PH1E PH2E RST CHOP | top-plate switches, 120-unit dummy, 0.8 pF Cint pair, reset gated by PH1, input and output choppers |
 | bostra_ota | VDDA VSSA INP INN OUTP OUTN VCM IOTA | Miller two-stage fully differential OTA, PMOS inputs, continuous common-mode feedback to VCM |
 | bostra_comparator | VDDA VSSA INP INN STROBE ICMP BIT | PMOS-input preamplifier with mirror load, current-limited second stage, master latch transparent in the STROBE window, buffered into a slave latch with weak feedback that drives BIT |
-| bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (53 to 90 ns gap), top-plate phases leading the bottom-plate phases by 3.8 to 4.8 ns, a 1.2 to 2.7 us STROBE window gated by PH1B, CLKD 2.0 to 3.5 us after CLK |
+| bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (53 to 90 ns gap), top-plate phases leading the bottom-plate phases by 3.8 to 4.8 ns, a 1.4 to 2.9 us STROBE window gated by PH1B, CLKD 2.3 to 3.8 us after CLK from one 80 um device on each side |
 | bostra_top | VDDA VSSA CLK EN SEL0..SEL6 SWAP RST CHOP BIT CLKD D0..D23 V0..V23 | wiring of the cells above |
 
 The control logic is `rtl/bostra_ctrl.sv`, one synthesisable module clocked by CLKD. It holds int_rst for 16 cycles after rst_n or en rises, resets the integrator once per conversion (int_rst falls on the rising edge of CLKD in cycle 0), forces bit 0 in cycle 0, keeps a BDWA pointer, a source index and a swap bit for each bit value, changes the chop state at cycle len/2, and loads the count of ones into code with a one-cycle done pulse at the falling edge of cycle len - 1. The comparator input is named `bit_in`, because `bit` is a SystemVerilog keyword. `len` selects 256 (0), 128 (1) or 16 (2) cycles. `sel[i]` high sends unit source i to transistor A, and swap high makes B the low-current transistor.
