@@ -2,9 +2,8 @@
 * a deck defines the conversion length bits len1 and len0
 
 * both supplies ramp from zero, so the operating point is the unpowered circuit, and EN rises
-* after the ramp, before the first CLK edge, so the bias and the OTA start at full supply.
-* chgtol is ten times the default, because the default charge floor set the step of every small node
-.options method=gear reltol=1e-3 chgtol=1e-13
+* after the ramp, before the first CLK edge, so the bias and the OTA start at full supply
+.options method=gear reltol=1e-3
 
 * supplies
 Vdda vdda 0 pwl(0 0 10u {vdd})
