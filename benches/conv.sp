@@ -3,10 +3,6 @@ conv: whole-circuit conversion, transistors, 37 C
 .param len1=0 len0=0
 .include $ROOT/benches/harness.inc
 
-* chgtol ten times the default halves the newton iterations of this 272-cycle run. the 16-cycle
-* decks keep the default, because clip at ss_cold stopped at 3.13 ms with the wider chgtol
-.options chgtol=1e-13
-
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes

@@ -154,7 +154,7 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
 | ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
 
-The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp, and the enable source holds the step under 0.25 us for the first 40 us. The clock is an explicit PWL source (`benches/stimulus.inc`, written by `benches/stimulus.py`), because ngspice's PULSE source misplaces a breakpoint at some edges. The decks run gear integration at reltol 1e-3 with a 1 us step cap, conv with a tenfold chgtol, and keep the trtol of 1 that ngspice sets once XSPICE devices are present. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
+The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp, and the enable source holds the step under 0.25 us for the first 40 us. The clock is an explicit PWL source (`benches/stimulus.inc`, written by `benches/stimulus.py`), because ngspice's PULSE source misplaces a breakpoint at some edges. The decks run gear integration at reltol 1e-3 with a 1 us step cap and keep the trtol of 1 that ngspice sets once XSPICE devices are present. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
 
 ### CPU time
 
