@@ -29,26 +29,32 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-Figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet. The runs that made the figures are named below.
-
-All figures below come from one run of `.ci/run` on a clean clone of commit a84e605 (2026-12-21), that is `signoff run signoff/bostra.toml`, except the conv row. That row comes from a `signoff sim` run at tt and 37 C of the same cells and a deck identical to `benches/conv.sp` apart from one comment line, made after the deck's step cap went from 5 us to 3 us. Rows are judged on the schematic at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
+Every row below comes from one run of `.ci/run` on a clean clone of commit 83b7cda (2026-12-22, empty HOME), unless the row says otherwise. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | 0.44 | | | conv |
-| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.88 | 1 | 0 | clip |
+| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | not measured: stopped at 12.69 ms | | | conv |
+| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.11 | stopped at 3.13 ms; 0 in a separate run of the present decks | 0 | clip |
 | analog_power (converting) | at most 3 uW | 1.17 | | | power |
-| ota_dc_gain | at least 72 dB | 83.4 | 82.4 | 81.8 | ota_loop |
-| ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 84.9 | 73.1 | ota_loop |
-| cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 83.5 | 75.6 | ota_loop |
+| ota_dc_gain | at least 72 dB | 83.6 | 82.9 | 81.7 | ota_loop |
+| ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 83.6 | 77.5 | ota_loop |
+| cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | ota_loop |
 | bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | bias_loop |
 | bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | startup |
-| alpha_error (worst of 10 mismatch samples, schematic array) | at most 0.1% | 0.022 | 0.028 | 0.017 | array |
-| core_line_error (the project's own row) | at most 10 uV | 0.07 | 0.21 | 0.28 | core |
+| alpha_error (worst of 10 mismatch samples, extracted array) | at most 0.1% | 0.043 | 0.050 | 0.026 | array |
+| core_line_error (own row) | at most 10 uV | 0.054 | 0.164 | 0.229 | core |
+| comparator_decisions, comparator_bit_changes (own rows) | 0 wrong, at most 1 change | 0, 1 | 0, 1 | 0, 1 | comparator |
+| clkgen_gap (own row) | at least 20 ns | 64.4 | 89.0 | 52.2 | clkgen |
+| clkgen_early_lead (own row) | at least 0 ns | 4.10 | 4.76 | 3.88 | clkgen |
+| clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.81 | 5.75 | clkgen |
+| clkgen_strobe_before_clkd (own row) | at least 0 us | 0.795 | 0.800 | 0.847 | clkgen |
+| clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.88, 2.79 | 3.77, 3.17 | 2.31, 2.69 | clkgen |
 | inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-The 256-cycle conversion at 37 C reads code 140, and the sampled core voltages (VBE 504.7 mV, delta-VBE 49.12 mV) give mu' = 0.5488 and an ideal code of 140.44. The 16-cycle conversions read code 6 against an ideal 5.12 at tt and 27 C, code 1 against 0 at ss_cold (mu' is -0.37 at 0 C), and full scale at ff_hot (mu' is 1.28 at 70 C). The core bench gives VBE 522.3 mV and delta-VBE 47.42 mV at tt and 27 C, so mu' is 0.31 there. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code (from a DC sweep of two groups of ten npn13G2 at 45 nA and 270 nA PTAT). The analog supply draws 976 nA at tt.
+The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks the 16-cycle clip at ss_cold reads code 0 against a clipped ideal of 0, and the power deck at tt with the earlier chgtol gave 1.17 uW, from `signoff sim` runs of the same cells. The 256-cycle conversion with the present decks was not run to its end here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there.
+
+The 16-cycle conversions read code 5 against an ideal 5.11 at tt and 27 C and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.27 mV and delta-VBE 47.44 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 975 nA at tt.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -158,19 +164,18 @@ The whole-circuit decks start both supplies from zero with a 10 us ramp and rais
 
 ### CPU time
 
-Each run is one single-threaded ngspice process. The times are the wall time of each run in the same CI run, with at most eight runs at once on eight cores, so they are close to CPU time. The plan's budget is the CPU time it allowed for each run.
+Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 83b7cda, with eight runs at once on eight cores, so they are close to CPU time but above it. The plan's budget is the CPU time it allowed for each run.
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | 54 min (the `signoff sim` run of the conv row, four runs at once) |
-| clip | 3 | 3 min | 7.4 to 8.3 min |
-| power | 1 | 3 min | 13.5 min |
-| ota_loop | 3 | 1 min | 2 s |
-| bias_loop, startup | 3 each | 1 min | 1 s |
-| array | 30 | 1 min | 1.3 to 2.8 min (68 min in all) |
-| core | 3 | none | 3 to 9 s |
+| conv | 1 | 20 min | 30.9 min until it stopped at 12.69 ms of 34.2 ms, so about 83 min for a whole run at that tolerance |
+| clip | 3 | 3 min | 7.3 to 8.9 min |
+| power | 1 | 3 min | 9.0 min |
+| clkgen | 3 | none | 0.6 min |
+| array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 2.1 min at tt with the drawn array (one `signoff sim` run on a loaded machine) |
+| ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
 
-The whole-circuit benches are the long ones. ngspice keeps trtol at 1 once XSPICE devices are present, and the 700 MOS of the circuit cost about 5 ms a Newton iteration. The array bench solves 48 operating points a sample. CI takes about 70 minutes on eight cores, above the 30 minutes it aims at, and conv sets that length.
+The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 5 ms a Newton iteration together, and a 16-cycle deck takes about 65,000 to 130,000 iterations depending on chgtol. The three attempts on the conversion time are in the failures note on whole-circuit numerics. The best whole 16-cycle run (trtol 7 with the default chgtol) took 1,928 iterations a cycle, about 45 CPU minutes for conv, and it stopped at other corners. With the present decks conv is expected to take about 90 CPU minutes, above the 20 minutes of the plan, and CI about 100 minutes against the 45 aimed at. Neither figure was measured on the present decks.
 
 ## Documents
 
