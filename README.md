@@ -52,7 +52,7 @@ Every row below comes from one run of `.ci/run` on a clean clone of commit 83b7c
 | inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks the 16-cycle clip at ss_cold reads code 0 against a clipped ideal of 0, and the power deck at tt with the earlier chgtol gave 1.17 uW, from `signoff sim` runs of the same cells. The 256-cycle conversion with the present decks was not run to its end here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there.
+The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks the 16-cycle clip at ss_cold reads code 0 against a clipped ideal of 0, and the power deck at tt with the earlier chgtol gave 1.17 uW, from `signoff sim` runs of the same cells. The 256-cycle conversion with the present decks was not run to its end here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
 
 The 16-cycle conversions read code 5 against an ideal 5.11 at tt and 27 C and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.27 mV and delta-VBE 47.44 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 975 nA at tt.
 
@@ -175,7 +175,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 2.1 min at tt with the drawn array (one `signoff sim` run on a loaded machine) |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
 
-The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 5 ms a Newton iteration together, and a 16-cycle deck takes about 65,000 to 130,000 iterations depending on chgtol. The three attempts on the conversion time are in the failures note on whole-circuit numerics. The best whole 16-cycle run (trtol 7 with the default chgtol) took 1,928 iterations a cycle, about 45 CPU minutes for conv, and it stopped at other corners. With the present decks conv is expected to take about 90 CPU minutes, above the 20 minutes of the plan, and CI about 100 minutes against the 45 aimed at. Neither figure was measured on the present decks.
+The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 5 ms a Newton iteration together, and a 16-cycle deck takes about 65,000 to 130,000 iterations depending on chgtol. The three attempts on the conversion time are in the failures note on whole-circuit numerics. The best whole 16-cycle run (trtol 7 with the default chgtol) took 1,928 iterations a cycle, about 45 CPU minutes for conv, and it stopped at other corners. The CI run on 83b7cda took 41 minutes, because conv stopped at 12.69 ms. With the present decks conv is expected to take about 90 CPU minutes, above the 20 minutes of the plan, and CI about as long, against the 45 minutes aimed at. Neither figure was measured on the present decks.
 
 ## Documents
 
