@@ -72,6 +72,8 @@ Settings that change the step were checked against a reference run at reltol 1e-
      - 5, 522.273 mV, 47.4408 mV
      - 5, 522.281 mV, 47.4576 mV
 
+The earlier conversion run printed "XSPICE time is behind vtime" 27 times, each time the logic had already run through a time step that ngspice then rejected. No whole-circuit run read here printed it: the CI run on 83b7cda (conv until its stop, clip at three corners, power) and the separate clip and power runs of the present decks. The logic samples BIT 0.8 us after it settles and changes its outputs in phase 1, 60 us before they are sampled, so an input edge taken one rejected step early cannot change a decision.
+
 Every stop ends the same way. In ngspice's transient loop (read in a stored copy of its ``dctran.c``, not checked against the version 45 sources) a step whose Newton iteration fails is cut by eight and tried again from the last iterate of the failed attempt, not from the last accepted point, so a Newton iteration that has wandered off takes every smaller step with it down to the minimum. That explains why a stop never recovers. It does not say why the first iteration fails, and that cause is still open (``signoff/pending``).
 
 The conversion time was attacked three times, each on the 16-cycle decks at tt. With trtol 7 and the default chgtol a cycle took 1,928 Newton iterations, about 45 CPU minutes for conv, but clip stopped at ss_cold and at a crossing. chgtol 1e-13 halved the iterations (11,831 against 22,323 over the first 12 cycles), but conv then stopped at 12.69 ms and clip at ss_cold at 3.13 ms in CI. reltol 2e-3 took 13,111 iterations over the same 12 cycles, and was neither checked against the reference nor kept. The decks now run trtol 1, the default chgtol and a 1 us cap, at about 130,000 iterations for a 16-cycle deck, and conv is expected at about 90 CPU minutes.
