@@ -72,7 +72,7 @@ Settings that change the step were checked against a reference run at reltol 1e-
      - 5, 522.273 mV, 47.4408 mV
      - 5, 522.281 mV, 47.4576 mV
 
-The earlier conversion run printed "XSPICE time is behind vtime" 27 times, each time the logic had already run through a time step that ngspice then rejected. No whole-circuit run read here printed it: the CI run on 83b7cda (conv until its stop, clip at three corners, power) and the separate clip and power runs of the present decks. The logic samples BIT 0.8 us after it settles and changes its outputs in phase 1, 60 us before they are sampled, so an input edge taken one rejected step early cannot change a decision.
+The earlier conversion run printed "XSPICE time is behind vtime" 27 times, each time the logic had already run through a time step that ngspice then rejected. The CI run on 83b7cda (conv until its stop, clip at three corners, power) printed it nowhere. The clip run of the present decks at ss_cold printed it three times, each at a falling CLKD edge (3.78 us after CLK), with the logic ahead by 0.03, 0.46 and 0.20 ns. The logic samples BIT 0.8 us after BIT has settled, and changes its outputs in phase 1, about 58 us before the array uses them, so an edge taken under a nanosecond early cannot change a decision.
 
 Every stop ends the same way. In ngspice's transient loop (read in a stored copy of its ``dctran.c``, not checked against the version 45 sources) a step whose Newton iteration fails is cut by eight and tried again from the last iterate of the failed attempt, not from the last accepted point, so a Newton iteration that has wandered off takes every smaller step with it down to the minimum. That explains why a stop never recovers. It does not say why the first iteration fails, and that cause is still open (``signoff/pending``).
 
