@@ -48,7 +48,7 @@ The remaining stops all came after Newton had failed at every step down to 6e-18
 - as EN passed about 0.33 V at full supply;
 - about 70 ns after a rising CLK edge, where phase 2 connects the array to LINE_H and LINE_Z (2.4376 ms with chgtol 1e-13 and trtol 7 at tt, 2.6876 ms with trtol 7 at fast MOS, wcs passives, 1.1 V and 70 C, 3.9376 ms with the decks' present settings at slow MOS, wcs passives, 1.3 V and 0 C). The last one was saved node by node. It fell while the inner node of the logic clock delay stack came back down from 2.8 V, the circuit fault described under Clock generator. That stack is gone, but the same deck then stopped at 1.6876 ms, 88 ns after a rising edge, and the 16-cycle power deck at tt stopped at 3.3126 ms, so the stack was not the cause. With the step capped at 1 us or 2 us, or at reltol 5e-4, both decks passed the instants where they had stopped. The decks use the 1 us cap, the cap of the reference run. With it, and the default chgtol, clip at that crossing still stopped at 3.1876 ms, 88 ns after a rising edge, and clip at tt at 0.8126 ms, 76 ns after one.
 
-Because each stop falls at a fixed instant for a given deck, corner and setting, every deck keeps the settings under which it ran through at each corner that it runs: conv and power the 1 us cap with the default chgtol (power 1.18 uW at tt), and clip the 5 us cap with chgtol 1e-13, under which it ran to its end at tt, ss_cold and ff_hot in the CI run on 44d8246 (that run was stopped before it finished, and its codes were not read). The 256-cycle conversion has not been run to its end with its settings, so this is a choice of settings and not a cure.
+Because each stop falls at a fixed instant for a given deck, corner and setting, every deck keeps the settings under which it ran through at each corner that it runs: conv and power the 1 us cap with the default chgtol (power 1.18 uW at tt), and clip the 5 us cap with chgtol 1e-13, under which it ran to its end at tt, ss_cold and ff_hot in the CI run on 44d8246 (that run was stopped before it finished, and its codes were not read). The 256-cycle conversion stopped at 4.5626 ms with its settings, after 12.69 ms with chgtol 1e-13 and 2.81 ms with a 5 us cap, so this is a choice of settings and not a cure, and conversion_typical stays unmet until the cause is found.
 
 The stop at the EN threshold was taken apart on a 14-second reproducer (the conversion deck, EN ramped over 20 us, trtol 7, chgtol 1e-13). The last accepted step was 1.93 us long while EN rose 0.12 V, and no node moved fast. Five times the Newton limit, gmin 1e-15, vntol 1e-7, trapezoidal integration and the KLU solver all stopped at the same 115.43 us, while trtol 1, reltol 1e-4 or a 1 us cap ran through. The accepted point after a step that long is therefore no valid start for the next one, and the cure is in the step control. The decks keep the trtol of 1 that ngspice sets for XSPICE devices, and ``xtrtol`` is no longer set. ``cshunt`` and ``abstol=1e-11``, which were there only to dodge the failure, are gone. The supplies ramp over 10 us and EN rises at 20 us, so no CLK edge and no start-up falls inside the ramp. Even so, with the rebuilt clock delay the 16-cycle clip stopped at 1.98 us inside the ramp at slow MOS, bcs passives, 1.1 V and 0 C, and at 20.3 us as EN rose at slow MOS, wcs passives, 1.3 V and 0 C. The enable source now carries a point every 0.25 us for the first 40 us, and each point is a breakpoint, so the step stays short while the supplies, the bias and the OTA start. Both runs then passed their start (checked to 0.3 ms). chgtol is 1e-13, ten times the default, because the default charge floor sets the step of every small node and the tenfold floor halved the Newton iterations of a 12-cycle run.
 

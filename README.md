@@ -52,7 +52,7 @@ Every row below comes from one run of `.ci/run` on a clean clone of commit 83b7c
 | inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks, in `signoff sim` runs of the same cells, the power deck at tt gives 1.18 uW, clip reads code 0 against a clipped ideal of 0 at ss_cold and full scale at ff_hot, and clip at tt stopped at 0.8126 ms, 76 ns after a rising CLK edge, so clip keeps the 5 us cap and tenfold chgtol under which it ran to its end at all three corners in the CI run on 44d8246 (same cells; that run was stopped before it finished and its codes were not read). The 256-cycle conversion with the present decks was not run to its end here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
+The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks, in `signoff sim` runs of the same cells, the power deck at tt gives 1.18 uW, clip reads code 0 against a clipped ideal of 0 at ss_cold and full scale at ff_hot, and clip at tt stopped at 0.8126 ms, 76 ns after a rising CLK edge, so clip keeps the 5 us cap and tenfold chgtol under which it ran to its end at all three corners in the CI run on 44d8246 (same cells; that run was stopped before it finished and its codes were not read). The 256-cycle conversion with the present decks stopped at 4.56 ms, 76 ns after a rising CLK edge, so conversion_typical is not met with any setting tried here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
 
 The 16-cycle conversions read code 5 against an ideal 5.11 at tt and 27 C and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.27 mV and delta-VBE 47.44 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 975 nA at tt.
 
