@@ -16,6 +16,7 @@ PERIOD_US = 125.0
 EDGE_US = 0.02
 CYCLES = 280
 ENABLE_US = 20.0
+ENABLE_EDGE_US = 1.0
 START_END_US = 40.0
 START_POINT_US = 0.25
 
@@ -35,9 +36,9 @@ def enable_points():
     steps = round(START_END_US / START_POINT_US)
     for step in range(steps + 1):
         time = step * START_POINT_US
-        if ENABLE_US < time < ENABLE_US + 1:
+        if ENABLE_US < time < ENABLE_US + ENABLE_EDGE_US:
             continue
-        level = "{vddd}" if time >= ENABLE_US + 1 else "0"
+        level = "{vddd}" if time >= ENABLE_US + ENABLE_EDGE_US else "0"
         yield f"{time:.2f}u", level
 
 
