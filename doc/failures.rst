@@ -78,6 +78,8 @@ The earlier conversion run printed "XSPICE time is behind vtime" 27 times, each 
 
 Every stop ends the same way. In ngspice's transient loop (read in a stored copy of its ``dctran.c``, not checked against the version 45 sources) a step whose Newton iteration fails is cut by eight and tried again from the last iterate of the failed attempt, not from the last accepted point, so a Newton iteration that has wandered off takes every smaller step with it down to the minimum. That explains why a stop never recovers. It does not say why the first iteration fails, and that cause is still open (``signoff/pending``).
 
+The clip deck at tt with the 1 us cap and the default chgtol, which had stopped at 0.8126 ms, was run again outside signoff with every node saved and, after the stop, ngspice's ``show`` of the npn13G2 that the message named (``xdut.xcore.xqa0``). It stopped at the same instant (0.812571 ms, with 1,212 Newton iterations since the last accepted point), and every operating value of that device (vbe, vbc, ic, ib and the rest) read NaN. The iterate from which the retries start therefore holds NaN, and no smaller step can converge from it. The NaN may have been reached in any device of the circuit, and the run did not show which one produced it first; that is the next thing to find, and it stays open.
+
 The conversion time was attacked three times, each on the 16-cycle decks at tt. With trtol 7 and the default chgtol a cycle took 1,928 Newton iterations, about 45 CPU minutes for conv, but clip stopped at ss_cold and at a crossing. chgtol 1e-13 halved the iterations (11,831 against 22,323 over the first 12 cycles), but conv then stopped at 12.69 ms and clip at ss_cold at 3.13 ms in CI. reltol 2e-3 took 13,111 iterations over the same 12 cycles, and was neither checked against the reference nor kept. The decks now run trtol 1, the default chgtol and a 1 us cap, at about 130,000 iterations for a 16-cycle deck, and conv is expected at about 90 CPU minutes.
 
 With the earlier comparator the crossing read code 2 with trtol 7 against 0 in the reference. One of the two wrong ones was decided on an integrator output of -83 mV, the comparator fault described under Comparator, and the rebuilt comparator reads 0.
