@@ -3,17 +3,15 @@ clip: conversion from a supply ramp with the integrator at a rail, transistors
 .param len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
-* this deck runs with a tenfold chgtol and a 5 us cap, under which it ran through at tt, ss_cold and
-* ff_hot, where the shared settings stopped it at tt
-.options chgtol=1e-13
-
 * both integrating capacitors start charged to a full rail
 .ic v(xdut.sump)={vdd} v(xdut.von)=0 v(xdut.sumn)=0 v(xdut.vop)={vdd}
 
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-tran 1u 4.4m 0 5u
+* a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
+* of stimulus.inc hold the step short after each CLK edge
+tran 1u 4.4m 0 1u
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,8 @@ conv: whole-circuit conversion, transistors, 37 C
 .control
 set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-* a 1 us step cap, because with 5 us runs stopped about 80 ns after a rising CLK edge
+* a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
+* of stimulus.inc hold the step short after each CLK edge
 tran 1u 34.2m 0 1u
 rusage all
 set wr_singlescale

@@ -5,7 +5,8 @@ power: analog supply power of the whole circuit while converting, transistors
 .control
 set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
-* a 1 us step cap, because with 5 us runs stopped about 80 ns after a rising CLK edge
+* a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
+* of stimulus.inc hold the step short after each CLK edge
 tran 1u 4.4m 0 1u
 rusage all
 set wr_singlescale
