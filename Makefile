@@ -12,7 +12,7 @@ all: cosim layout
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# one 256-cycle conversion at 37 C on the typical corner, about an hour of cpu
+# one 256-cycle conversion at 37 C on the typical corner, about an hour and a half of cpu
 conversion: setup cosim layout
 	signoff sim signoff/bostra.toml conv --corner tt
 

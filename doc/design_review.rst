@@ -67,8 +67,8 @@ The first landed circuit was read as a netlist and run again in CI, and these ca
      - Covered by
    * - Whole-circuit transients stopped with "timestep too small" unless the step was capped, and each cap moved the failure. The clip run at slow MOS, wcs passives, 1.3 V and 0 C stopped at 0.6875 ms.
      - serious
-     - The PULSE clock asked for a breakpoint 1.4e-20 s after its sixth rising edge, so the clock is now written edge by edge. The operating point at full supply failed and fell back to a transient one, so both supplies now ramp from zero, EN rises after the ramp and the step is held under 0.25 us through the start. Long accepted steps left points from which no step converged, so trtol stays at 1, xtrtol is no longer set and the step is capped at 1 us. ``cshunt`` and ``abstol=1e-11`` are gone. The cause of the stops after a rising CLK edge was not found. The measurements are in the failures note on whole-circuit numerics.
-     - ``conv``, ``clip`` and ``power`` at every locked corner, and ``clip`` at the four crossings (``make crossings``)
+     - The PULSE clock asked for a breakpoint 1.4e-20 s after its sixth rising edge, so the clock is now written edge by edge. The operating point at full supply failed and fell back to a transient one, so both supplies now ramp from zero, EN rises after the ramp and the step is held under 0.25 us through the start. The stops after CLK edges came from steps of 6 to 40 ns that crossed the chain of phase edges fired by the slow gap ramp of the clock generator: Newton failed there, and the retries start the OSDI devices from the failed iterate, which held NaN, so no smaller step recovered. The clock source now carries a point every 5 ns for 0.2 us after each edge, and the enable source one every 5 ns through its edge, where the bias turns on, which holds the step to a few nanoseconds there. trtol stays at 1 (trtol 7 stopped the power deck once) and chgtol at its default (the tenfold floor let a 0.6 us step cross the whole CLKD chain), the decks share KLU and a 1 us cap, and ``cshunt`` and ``abstol=1e-11`` are gone. The measurements are in the failures note on whole-circuit numerics.
+     - ``conv``, ``clip`` and ``power`` at every locked corner in the CI run on 4ac068f, and ``clip`` at the four crossings (``make crossings``)
    * - The 256-cycle conversion started after the 30 array runs, so CI ran about 70 minutes.
      - moderate
      - The locked rows now put the longest runs first.

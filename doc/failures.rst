@@ -48,7 +48,7 @@ The remaining stops all came after Newton had failed at every step down to 6e-18
 - as EN passed about 0.33 V at full supply;
 - about 70 ns after a rising CLK edge, where phase 2 connects the array to LINE_H and LINE_Z (2.4376 ms with chgtol 1e-13 and trtol 7 at tt, 2.6876 ms with trtol 7 at fast MOS, wcs passives, 1.1 V and 70 C, 3.9376 ms with the decks' present settings at slow MOS, wcs passives, 1.3 V and 0 C). The last one was saved node by node. It fell while the inner node of the logic clock delay stack came back down from 2.8 V, the circuit fault described under Clock generator. That stack is gone, but the same deck then stopped at 1.6876 ms, 88 ns after a rising edge, and the 16-cycle power deck at tt stopped at 3.3126 ms, so the stack was not the cause. With the step capped at 1 us or 2 us, or at reltol 5e-4, both decks passed the instants where they had stopped. The decks use the 1 us cap, the cap of the reference run. With it, and the default chgtol, clip at that crossing still stopped at 3.1876 ms, 88 ns after a rising edge, and clip at tt at 0.8126 ms, 76 ns after one.
 
-Because each stop falls at a fixed instant for a given deck, corner and setting, every deck keeps the settings under which it ran through at each corner that it runs: conv and power the 1 us cap with the default chgtol (power 1.18 uW at tt), and clip the 5 us cap with chgtol 1e-13, under which it ran to its end at tt, ss_cold and ff_hot in the CI run on 44d8246 (that run was stopped before it finished, and its codes were not read). The 256-cycle conversion stopped at 4.5626 ms with its settings, after 12.69 ms with chgtol 1e-13 and 2.81 ms with a 5 us cap, so this is a choice of settings and not a cure, and conversion_typical stays unmet until the cause is found.
+Because each stop falls at a fixed instant for a given deck, corner and setting, every deck then kept the settings under which it had run through at each corner that it runs: conv and power the 1 us cap with the default chgtol (power 1.18 uW at tt), and clip the 5 us cap with chgtol 1e-13, under which it ran to its end at tt, ss_cold and ff_hot in the CI run on 44d8246 (that run was stopped before it finished, and its codes were not read). The 256-cycle conversion stopped at 4.5626 ms with its settings, after 12.69 ms with chgtol 1e-13 and 2.81 ms with a 5 us cap, so that was a choice of settings and not a cure. The cause and its fix follow below.
 
 The stop at the EN threshold was taken apart on a 14-second reproducer (the conversion deck, EN ramped over 20 us, trtol 7, chgtol 1e-13). The last accepted step was 1.93 us long while EN rose 0.12 V, and no node moved fast. Five times the Newton limit, gmin 1e-15, vntol 1e-7, trapezoidal integration and the KLU solver all stopped at the same 115.43 us, while trtol 1, reltol 1e-4 or a 1 us cap ran through. The accepted point after a step that long is therefore no valid start for the next one, and the cure is in the step control. The decks keep the trtol of 1 that ngspice sets for XSPICE devices, and ``xtrtol`` is no longer set. ``cshunt`` and ``abstol=1e-11``, which were there only to dodge the failure, are gone. The supplies ramp over 10 us and EN rises at 20 us, so no CLK edge and no start-up falls inside the ramp. Even so, with the rebuilt clock delay the 16-cycle clip stopped at 1.98 us inside the ramp at slow MOS, bcs passives, 1.1 V and 0 C, and at 20.3 us as EN rose at slow MOS, wcs passives, 1.3 V and 0 C. The enable source now carries a point every 0.25 us for the first 40 us, and each point is a breakpoint, so the step stays short while the supplies, the bias and the OTA start. Both runs then passed their start (checked to 0.3 ms). chgtol is 1e-13, ten times the default, because the default charge floor sets the step of every small node and the tenfold floor halved the Newton iterations of a 12-cycle run.
 
@@ -76,11 +76,47 @@ Settings that change the step were checked against a reference run at reltol 1e-
 
 The earlier conversion run printed "XSPICE time is behind vtime" 27 times, each time the logic had already run through a time step that ngspice then rejected. The CI run on 83b7cda (conv until its stop, clip at three corners, power) printed it nowhere. The clip run of the present decks at ss_cold printed it three times, each at a falling CLKD edge (3.78 us after CLK), with the logic ahead by 0.03, 0.46 and 0.20 ns. The logic samples BIT 0.8 us after BIT has settled, and changes its outputs in phase 1, about 58 us before the array uses them, so an edge taken under a nanosecond early cannot change a decision.
 
-Every stop ends the same way. In ngspice's transient loop (read in a stored copy of its ``dctran.c``, not checked against the version 45 sources) a step whose Newton iteration fails is cut by eight and tried again from the last iterate of the failed attempt, not from the last accepted point, so a Newton iteration that has wandered off takes every smaller step with it down to the minimum. That explains why a stop never recovers. It does not say why the first iteration fails, and that cause is still open (``signoff/pending``).
+Every stop ends the same way. In ngspice's transient loop (read in a stored copy of its ``dctran.c``, not checked against the version 45 sources) a step whose Newton iteration fails is cut by eight and tried again from the last iterate of the failed attempt, not from the last accepted point, so a Newton iteration that has wandered off takes every smaller step with it down to the minimum. That explains why a stop never recovers. It does not say why the first iteration fails; that is found below.
 
-The clip deck at tt with the 1 us cap and the default chgtol, which had stopped at 0.8126 ms, was run again outside signoff with every node saved and, after the stop, ngspice's ``show`` of the npn13G2 that the message named (``xdut.xcore.xqa0``). It stopped at the same instant (0.812571 ms, with 1,212 Newton iterations since the last accepted point), and every operating value of that device (vbe, vbc, ic, ib and the rest) read NaN. The iterate from which the retries start therefore holds NaN, and no smaller step can converge from it. The NaN may have been reached in any device of the circuit, and the run did not show which one produced it first; that is the next thing to find, and it stays open.
+The clip deck at tt with the 1 us cap and the default chgtol, which had stopped at 0.8126 ms, was run again outside signoff with every node saved and, after the stop, ngspice's ``show`` of the npn13G2 that the message named (``xdut.xcore.xqa0``). It stopped at the same instant (0.812571 ms, with 1,212 Newton iterations since the last accepted point), and every operating value of that device (vbe, vbc, ic, ib and the rest) read NaN. The iterate from which the retries start therefore holds NaN, and no smaller step can converge from it. The NaN may have been reached in any device of the circuit, and no run showed which one produced it first.
 
-The conversion time was attacked three times, each on the 16-cycle decks at tt. With trtol 7 and the default chgtol a cycle took 1,928 Newton iterations, about 45 CPU minutes for conv, but clip stopped at ss_cold and at a crossing. chgtol 1e-13 halved the iterations (11,831 against 22,323 over the first 12 cycles), but conv then stopped at 12.69 ms and clip at ss_cold at 3.13 ms in CI. reltol 2e-3 took 13,111 iterations over the same 12 cycles, and was neither checked against the reference nor kept. The decks now run trtol 1, the default chgtol and a 1 us cap, at about 130,000 iterations for a 16-cycle deck, and conv is expected at about 90 CPU minutes.
+The cause. The accepted points of that run (every node saved) show how the stop comes about. From the rising CLK edge at 812.52 us the step grew by doubling to 19.6 ns while G1S, the starved node of the phase 1 gap delay, ramped slowly from 0.03 V to 0.35 V, and no node moved fast. The next step had to cross the threshold of the G1 inverter and, with it, the chain of fast edges that follows within a nanosecond or so (G1, A2, E2B, PH2E, L2B, L2, PH2B, PH2, and the phase 2 switches of the array, which tie it to LINE_H and LINE_Z). Newton failed on that step. The kit's MOS models and rhigh are OSDI devices, and ngspice evaluates them at the last iterate, so each retry starts them from the failed one, while the built-in npn13G2 predicts from its accepted states (read in stored copies of ``osdiload.c`` and ``vbicload.c``). With Sparse 1.3 that iterate held NaN. With KLU the same reproducer stopped at the same instant and printed, during the retries, the rhigh warning that a terminal voltage exceeded its vmax, so the iterate had run off to large values there. Four times the Newton limit (``itl4=40``) also stopped at the same instant. The other stops read the same way: the 16-cycle power deck with trtol 7 stopped about 70 ns after a falling edge, at the end of the G2S ramp, as PH1B fell and STROBE opened; a clip run at ss_cold with KLU stopped 90 ns after a rising edge, after accepted steps of 1.6, 3.2 and 6.4 ns on the G1S ramp with G1 already falling. Voltage-based truncation (``newtrunc``) stopped that run at the same instant. The steps were chosen by the truncation error of the slow ramp, which cannot see the chain about to fire.
+
+The fix is in the drive. The clock source now carries a point every 5 ns for 0.2 us after each edge, then at 0.25, 0.3, 0.4 and 0.5 us (``benches/stimulus.py``). Each point is a breakpoint, after which ngspice takes at most a tenth of the distance to the next point, so the step stays under a few nanoseconds while the gap ramp fires the chain, at every corner (the gap is 53 to 90 ns). A first version with points 20 ns apart let the 0.8126 ms reproducer run through to 0.9 ms, and clip at tt, ss_cold, ff_hot and the four crossings and power at tt all ran to their end with Sparse 1.3, but a KLU clip run at ss_cold stopped as above, where the step had grown to 6.4 ns on the ramp. With points 5 ns apart that run passed the instant and ran to 3.6 ms.
+
+The start needed the same. Clip at slow MOS, bcs passives, 1.1 V and 0 C stopped at 20.36 us: the enable source had no point inside its 1 us edge, the step grew to 172 ns while EN rose to 0.4 V, and the next step crossed the turn-on of the bias. The enable source now carries a point every 5 ns through its edge and the microsecond after it, and one every 0.25 us to 60 us, just before the first CLK edge.
+
+With both sets of points, KLU, chgtol 1e-13 and a 5 us cap, every 16-cycle deck ran to its end: ``signoff sim signoff/bostra.toml clip`` at tt (code 5 against a predicted 5.130, VBE 522.28 mV, delta-VBE 47.458 mV), ss_cold (0 against a clipped 0) and ff_hot (15 against a clipped 15), ``power`` at tt (code 5, 1.179 uW), and clip at the four crossings (``make crossings``), each in 91,600 to 93,300 Newton iterations and 7.0 to 7.6 minutes with nine runs at once on the eight cores. None printed "XSPICE time is behind vtime". The 256-cycle conversion (``signoff sim signoff/bostra.toml conv --corner tt``) stopped at 1.441 ms, 3.8 us after a rising edge, where no point lies. Its accepted steps had grown to 0.6 us on the slow ramp of CD1, the 0.8 pF node of the logic clock delay; one step carried CD2, CD3 and CLKD through their whole edges, the next one took TRIP and TRIPN halfway, and the one after that failed in Newton. The charge floor of chgtol 1e-13 is more than the whole swing of any node under about 100 fF, so the step control could not see those edges. The same deck to 4.4 ms passed that instant with the default chgtol and the 5 us cap (136,882 iterations, 640 s) and with chgtol 1e-13 and a 1 us cap (95,126 iterations, 433 s), four runs at once. The decks now keep the default chgtol, so that the step control sees the logic nodes, with a 1 us cap, so that no step crosses a whole ramp of the clock generator, and KLU, which factors this matrix about five times faster than Sparse 1.3 (11 s against 60 s of factor time over 50,000 to 68,000 iterations).
+
+With the present settings, in the CI run on 4ac068f (``.ci/run`` on a clean clone with an empty HOME), every whole-circuit deck ran to its end: clip at tt read code 5 against a predicted 5.130 (VBE 522.281 mV, delta-VBE 47.4577 mV), at ss_cold 0 against a clipped 0 and at ff_hot 15 against a clipped 15, power at tt read code 5 and 1.176 uW, and conv at 37 C read code 140 against a predicted 140.11, an error of 0.11 LSB (VBE 504.711 mV, delta-VBE 49.098 mV), in 1,085,463 Newton iterations and 86.9 minutes. The 16-cycle decks took 137,400 to 141,400 Newton iterations each. Clip also ran to its end at the four crossings, reading the clipped code at each in 132,000 to 146,000 iterations (``make crossings``, four runs beside the conversion of that CI run, ``doc/crossings.rst``).
+
+The clip run at tt agrees with the reference run (reltol 1e-4, trtol 1, the default chgtol, a 1 us cap, Sparse 1.3, clock points 20 ns apart) on the code and the sampled line voltages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 16-cycle clip at tt
+     - settings
+     - code, predicted code, VBE, delta-VBE
+     - reference
+   * - present comparator, clock delay and drawn array, CI run on 4ac068f
+     - the decks' settings (reltol 1e-3, trtol 1, default chgtol, KLU, 1 us cap, points 5 ns apart)
+     - 5, 5.130, 522.281 mV, 47.4577 mV
+     - 5, 5.130, 522.281 mV, 47.4576 mV
+   * - the same, ``signoff sim``
+     - chgtol 1e-13, KLU, 5 us cap, points 5 ns apart
+     - 5, 5.130, 522.28 mV, 47.458 mV
+     - the same reference
+   * - the same, outside signoff
+     - trtol 7, chgtol 1e-13, Sparse 1.3, 5 us cap, points 20 ns apart
+     - 5, 5.112, 522.272 mV, 47.4409 mV
+     - the same reference
+
+The same CI run printed "XSPICE time is behind vtime" six times in the 16-cycle decks (three in clip at tt, one in each other run), each at a CLKD edge (2.3 to 3.8 us after a CLK edge), with the logic ahead by 0.01 to 0.22 ns; the crossing run at slow MOS, wcs passives, 1.3 V and 0 C printed it three times, at falling CLKD edges, ahead by 0.12 to 0.61 ns, and the other crossings not at all. The conversion printed it 13 times, each 2.95 us after a falling CLK edge, at a falling CLKD edge, with the logic ahead by 0.01 to 0.43 ns. As above, the logic samples BIT 0.8 us after BIT has settled and its outputs are used about 58 us later, so an edge taken less than a nanosecond early changes no decision.
+
+trtol 7 (``xtrtol``) was tried again on the present comparator. The 16-cycle clip at tt read code 5 against 5 in the reference run (reltol 1e-4, trtol 1, the default chgtol, a 1 us cap), with the same line voltages as the run at trtol 1, and took 253 s against 329 s. The 16-cycle power deck with it stopped at 3.875 ms, as STROBE opened about 70 ns after a falling edge, with Sparse 1.3; the same deck with KLU ran through. With clock points 20 ns apart, runs at trtol 7 stopped once in seven and runs at trtol 1 once in fourteen (the KLU clip at ss_cold above). The counts are small, but trtol 1 keeps the steps shorter through every edge, so the decks keep it and the 5 ns points.
+
+The conversion time was attacked four times, each on the 16-cycle decks at tt. With trtol 7 and the default chgtol a cycle took 1,928 Newton iterations, about 45 CPU minutes for conv, but clip stopped at ss_cold and at a crossing. chgtol 1e-13 halved the iterations (11,831 against 22,323 over the first 12 cycles), but conv then stopped at 12.69 ms and clip at ss_cold at 3.13 ms in CI. reltol 2e-3 took 13,111 iterations over the same 12 cycles, and was neither checked against the reference nor kept. The fourth attempt took KLU, which cut the factor time fivefold, and chgtol 1e-13 again with the clock points and a 5 us cap, at about 93,000 iterations and 7.3 minutes for a 16-cycle deck, but the conversion stopped at 1.441 ms as described above, so the tenfold chgtol was dropped again. With the present settings conv took 1,085,463 iterations and 86.9 minutes in the CI run on 4ac068f, more than four times the 20 minutes of the plan, so conv_cpu_time stays open in ``signoff/pending`` with that figure. The 5 ns points raised a 16-cycle deck from about 68,000 iterations (points 20 ns apart) to 93,000, and the default chgtol raised it to about 139,000; both are kept, because the decks stopped without them.
 
 With the earlier comparator the crossing read code 2 with trtol 7 against 0 in the reference. One of the two wrong ones was decided on an integrator output of -83 mV, the comparator fault described under Comparator, and the rebuilt comparator reads 0.
 

@@ -29,13 +29,13 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-Every row below comes from one run of `.ci/run` on a clean clone of commit 83b7cda (2026-12-22, empty HOME), unless the row says otherwise. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C).
+Every row below comes from one run of `.ci/run` on a clean clone of commit 4ac068f (2026-12-22, empty HOME). In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The block rows read the same figures as in the CI run on 83b7cda.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | not measured: stopped at 12.69 ms | | | conv |
-| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.11 | stopped at 3.13 ms; 0 in a separate run of the present decks | 0 | clip |
-| analog_power (converting) | at most 3 uW | 1.17 | | | power |
+| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | 0.11 | | | conv |
+| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.13 | 0 | 0 | clip |
+| analog_power (converting) | at most 3 uW | 1.18 | | | power |
 | ota_dc_gain | at least 72 dB | 83.6 | 82.9 | 81.7 | ota_loop |
 | ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 83.6 | 77.5 | ota_loop |
 | cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | ota_loop |
@@ -52,9 +52,9 @@ Every row below comes from one run of `.ci/run` on a clean clone of commit 83b7c
 | inaccuracy_high, inaccuracy_low, supply_shift, model_agreement | | not built | | | model, agree |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-The CI run used a 1 us step cap with a tenfold chgtol in every whole-circuit deck. Both of its whole-circuit stops came with that chgtol, and the decks now keep the default. With the present decks, in `signoff sim` runs of the same cells, the power deck at tt gives 1.18 uW, clip reads code 0 against a clipped ideal of 0 at ss_cold and full scale at ff_hot, and clip at tt stopped at 0.8126 ms, 76 ns after a rising CLK edge, so clip keeps the 5 us cap and tenfold chgtol under which it ran to its end at all three corners in the CI run on 44d8246 (same cells; that run was stopped before it finished and its codes were not read). The 256-cycle conversion with the present decks stopped at 4.56 ms, 76 ns after a rising CLK edge, so conversion_typical is not met with any setting tried here. The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
+The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
 
-The 16-cycle conversions read code 5 against an ideal 5.11 at tt and 27 C and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.27 mV and delta-VBE 47.44 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 975 nA at tt.
+The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -71,7 +71,7 @@ Two commands set up everything on a fresh machine with the tools of this workpla
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour of CPU (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour and a half of CPU (see below).
 
 ## Pins
 
@@ -160,22 +160,22 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
 | ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
 
-The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp, and the enable source holds the step under 0.25 us for the first 40 us. The clock is an explicit PWL source (`benches/stimulus.inc`, written by `benches/stimulus.py`), because ngspice's PULSE source misplaces a breakpoint at some edges. The decks run gear integration at reltol 1e-3, conv and power with a 1 us step cap, clip with a 5 us cap and a tenfold chgtol, the settings under which each ran through at the corners it runs and keep the trtol of 1 that ngspice sets once XSPICE devices are present. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
+The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp, and the enable source holds the step under 0.25 us for the first 60 us. The clock is an explicit PWL source (`benches/stimulus.inc`, written by `benches/stimulus.py`), because ngspice's PULSE source misplaces a breakpoint at some edges, and it carries a point every 5 ns for 0.2 us after each edge, so that the step stays short while the clock generator's gap ramp fires the chain of phase edges; the enable source does the same through its edge, where the bias turns on. Without those points a step of 6 to 40 ns across that chain failed in Newton, and no retry recovered. The decks share one options line in `benches/harness.inc`: gear integration at reltol 1e-3 with the KLU solver, the default chgtol, so that the step control sees the small logic nodes, and the trtol of 1 that ngspice sets once XSPICE devices are present; each caps the step at 1 us, so that no step crosses a whole ramp of the clock generator. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
 
 ### CPU time
 
-Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 83b7cda, with eight runs at once on eight cores, so they are close to CPU time but above it. The plan's budget is the CPU time it allowed for each run.
+Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 4ac068f, with eight runs at once on the eight cores and, for the first half hour, four lower-priority crossing runs beside them, so they are close to CPU time but above it. The plan's budget is the CPU time it allowed for each run.
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | 30.9 min until it stopped at 12.69 ms of 34.2 ms, so about 83 min for a whole run at that tolerance |
-| clip | 3 | 3 min | 7.3 to 8.9 min |
-| power | 1 | 3 min | 9.0 min |
-| clkgen | 3 | none | 0.6 min |
-| array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 2.1 min at tt with the drawn array (one `signoff sim` run on a loaded machine) |
+| conv | 1 | 20 min | 86.9 min |
+| clip | 3 | 3 min | 12.5 to 13.3 min |
+| power | 1 | 3 min | 12.8 min |
+| clkgen | 3 | none | 0.4 min |
+| array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 1.3 to 3.4 min with the drawn array |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
 
-The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 5 ms a Newton iteration together, and a 16-cycle deck takes about 65,000 to 130,000 iterations depending on chgtol. The three attempts on the conversion time are in the failures note on whole-circuit numerics. The best whole 16-cycle run (trtol 7 with the default chgtol) took 1,928 iterations a cycle, about 45 CPU minutes for conv, and it stopped at other corners. The CI run on 83b7cda took 41 minutes, because conv stopped at 12.69 ms. With the present decks conv is expected to take about 90 CPU minutes, above the 20 minutes of the plan, and CI about as long, against the 45 minutes aimed at. Neither figure was measured on the present decks.
+The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 4 to 5 ms a Newton iteration together, and a 16-cycle deck takes 137,000 to 146,000 iterations with the present settings, which keep the step short through every fast edge of the clock generator (the failures note on whole-circuit numerics). The four attempts on the conversion time are in that note. With them conv took 1,085,463 iterations and 86.9 minutes, above the 20 minutes of the plan, and CI took 87.6 minutes, against the 45 minutes aimed at; both stay in `signoff/pending`.
 
 ## Documents
 
