@@ -11,8 +11,8 @@ fast phase edges. Each point is a breakpoint, after which ngspice takes a step o
 the distance to the next point, so the chain is crossed in steps of a few nanoseconds at most.
 Without them the step grew to 6 to 40 ns along the slow gap ramp, Newton failed on the step that
 crossed the chain, and the retries, which start from the failed iterate, never converged again; with
-points 20 ns apart the step still reached 12 ns there and a run at ss_cold stopped the same way (the
-failures note on whole-circuit numerics).
+points 20 ns apart the step still grew to 6.4 ns on the ramp and a run at ss_cold stopped the same way
+(the failures note on whole-circuit numerics).
 
 The enable source carries a point every 0.25 us through the supply ramp and the start of the bias,
 to 60 us, and a point every 5 ns through the 1 us enable edge and the microsecond after it. Each
@@ -31,11 +31,14 @@ ENABLE_US = 20.0
 ENABLE_EDGE_US = 1.0
 START_END_US = 60.0
 START_POINT_US = 0.25
+# spacing of the dense points after each clock edge and through the enable edge
 EDGE_POINT_US = 0.005
 DENSE_AFTER_ENABLE_US = 1.0
-# points after each clock edge, in us: 5 ns apart through the gap ramp and the phase edges at every
-# corner (about 60 ns at tt, 90 ns at ss_cold), then wider while the integrator settles
-AFTER_EDGE_US = tuple(round(0.005 * step, 3) for step in range(1, 41)) + (0.25, 0.30, 0.40, 0.50)
+# points after each clock edge, in us: dense through the first 0.2 us, the gap ramp and the phase
+# edges at every corner (about 60 ns at tt, 90 ns at ss_cold), then wider while the integrator settles
+DENSE_AFTER_EDGE_US = 0.2
+AFTER_EDGE_US = tuple(round(EDGE_POINT_US * step, 3)
+                      for step in range(1, round(DENSE_AFTER_EDGE_US / EDGE_POINT_US) + 1)) + (0.25, 0.30, 0.40, 0.50)
 
 
 def clock_points(cycles):
