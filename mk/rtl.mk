@@ -9,3 +9,8 @@ cosim: $(COSIM_VVP)
 $(COSIM_VVP): $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s bostra_ctrl_cosim -o $@ $(COSIM_SOURCES)
+
+# logic bench and reset test, the same run as the logic command bench
+.PHONY: logic
+logic:
+	$(PYTHON) -m bostra.logic --dir build/logic
