@@ -150,8 +150,8 @@ class ControlLogic:
             return 0
         return self.conversion.index
 
-    def drive(self, rst_n, en, length, bit):
-        self.rst_n, self.en, self.len, self.bit = rst_n, en, length, bit
+    def drive(self, rst_n, en, len_code, bit):
+        self.rst_n, self.en, self.len, self.bit = rst_n, en, len_code, bit
         if not rst_n:
             self.code = 0
         if self.cleared:
@@ -195,16 +195,16 @@ class Stimulus:
 
     def _record(self):
         logic = self.logic
-        outputs = self.logic.outputs()
+        outputs = logic.outputs()
         self.rows.append((self.clk, logic.rst_n, logic.en, logic.len, logic.bit,
                           outputs.d, outputs.v, outputs.sel, outputs.swap, outputs.int_rst,
                           outputs.chop, outputs.code, outputs.done))
 
     def set(self, **inputs):
         logic = self.logic
-        values = {"rst_n": logic.rst_n, "en": logic.en, "length": logic.len, "bit": logic.bit}
+        values = {"rst_n": logic.rst_n, "en": logic.en, "len_code": logic.len, "bit": logic.bit}
         values.update(inputs)
-        logic.drive(values["rst_n"], values["en"], values["length"], values["bit"])
+        logic.drive(values["rst_n"], values["en"], values["len_code"], values["bit"])
         self._record()
 
     def fall(self):
@@ -231,14 +231,14 @@ class Stimulus:
             self.cycle(bit=rng.randrange(2))
         raise RuntimeError("the wait did not end")
 
-    def convert(self, bits, cycles=None, next_length=None):
-        """Run one conversion, or its first cycles; next_length is set at its middle."""
+    def convert(self, bits, cycles=None, next_code=None):
+        """Run one conversion, or its first cycles. The len code next_code is applied at its middle cycle."""
         length = LENGTHS[self.logic.len]
         if len(bits) != length or self.logic.next_index != 0:
             raise RuntimeError("the stream does not fit the conversion ahead")
         for index, bit in enumerate(bits[:cycles]):
-            if next_length is not None and index == length // 2:
-                self.set(length=next_length)
+            if next_code is not None and index == length // 2:
+                self.set(len_code=next_code)
             self.cycle(bit=bit)
 
 
@@ -278,23 +278,23 @@ def bench_rows(seed=1):
         stimulus.cycle(bit=rng.randrange(2))
 
     # every length, back to back, each length taken at cycle 0 only
-    stimulus.set(en=1, length=2)
+    stimulus.set(en=1, len_code=2)
     stimulus.wait(rng)
     for length_code, following in ((2, 1), (1, 0), (0, 3)):
         group = streams(LENGTHS[length_code], rng)
         for position, bits in enumerate(group):
-            stimulus.convert(bits, next_length=following if position == len(group) - 1 else None)
-    stimulus.convert(random_stream(rng, 256), next_length=2)
+            stimulus.convert(bits, next_code=following if position == len(group) - 1 else None)
+    stimulus.convert(random_stream(rng, 256), next_code=2)
 
     # en falls mid-conversion, code survives
-    stimulus.convert(random_stream(rng, 16), next_length=0)
+    stimulus.convert(random_stream(rng, 16), next_code=0)
     stimulus.convert(random_stream(rng, 256), cycles=100)
     stimulus.set(en=0)
     for _ in range(3):
         stimulus.cycle(bit=rng.randrange(2))
     stimulus.set(en=1)
     stimulus.wait(rng)
-    stimulus.convert(density_stream(200, 256), next_length=2)
+    stimulus.convert(density_stream(200, 256), next_code=2)
 
     # en falls in cycle 0, while int_rst is high, and stays low one step
     stimulus.convert(random_stream(rng, 16))

@@ -159,6 +159,11 @@ def test_missing_vectors_are_refused(tmp_path):
     assert logic.main(["--dir", str(tmp_path), "--vectors", str(tmp_path / "none.vectors")]) == 1
 
 
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert logic.main(["--dir", str(tmp_path)]) == 1
+
+
 @needs_icarus
 def test_icarus_bench_refuses_garbled_vectors(tmp_path):
     path = tmp_path / "bostra_ctrl.vectors"
