@@ -1,0 +1,2 @@
+filler_placement {sg13g2_fill_1 sg13g2_fill_2}
+check_placement
