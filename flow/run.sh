@@ -37,6 +37,7 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_
 # left by the detailed router
 [[ -f $reports/5_route_drc.rpt ]] || fail "no detailed routing report"
 routing=$(grep -c "violation type:" "$reports/5_route_drc.rpt" || true)
+[[ $routing =~ ^[0-9]+$ ]] || fail "cannot read the detailed routing report"
 antenna=$(figure 's/.*ANT-0002\] Found ([0-9]+) net violations.*/\1/p' "$logs/5_2_route.log" "antenna count")
 
 # timing, one corner at a time
