@@ -26,3 +26,4 @@ clean:
 	rm -rf build
 
 include mk/crossings.mk
+include mk/curves.mk

@@ -157,6 +157,11 @@ let pcm_r = 180+cph(cm_r)*180/pi
 let pcm_a = 180+cph(cm_a)*180/pi
 let pcm_b = 180+cph(cm_b)*180/pi
 
+* loop gains for the datasheet curves
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gdm_r pdm_r gdm_a pdm_a gdm_b pdm_b
+
 meas ac a0_reset find gdm_r at=0.1
 meas ac ugf_reset when gdm_r=0
 meas ac ugf_phase2 when gdm_b=0

@@ -45,6 +45,9 @@ Xhigh line_high transistor_group
 .control
 tran 0.5u 2m 0 2u
 let iu = i(vmeter)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdda) iu
 meas tran iu_end avg iu from=1.9m to=2m
 meas tran ibias avg i(vbias_supply) from=1.9m to=2m
 let iu_na = iu_end*1e9
