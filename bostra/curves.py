@@ -2,6 +2,7 @@
 doc/code_temperature.png from the run folders that signoff leaves (make curves)."""
 
 import argparse
+import functools
 import glob
 import json
 import math
@@ -24,6 +25,7 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CONFIGURATIONS = [("b", "phase 2", "-"), ("a", "phase 1", "--"), ("r", "reset", ":")]
 
 ERROR_LIMIT_C = 0.8
+TEMPERATURE_RANGE_C = (25, 45)
 CODE_LENGTH = 256
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -205,7 +207,7 @@ def plot_bias_startup(runs, path):
         supply_axes.plot(time_us, columns["v(vdda)"], "--", color=colour, linewidth=0.8)
         settle_ms = read_figures(os.path.join(folder, "run.log")).get("settle_ms")
         if settle_ms is None or settle_ms >= 99:
-            note(f"{folder}: no settle_ms in run.log, no settling mark at {corner}")
+            note(f"{folder}: no settling time in run.log (settle_ms missing or 99), no mark at {corner}")
         else:
             current_axes.axvline(settle_ms * 1e3, color=colour, linewidth=0.6, linestyle=":")
             end = max(end, settle_ms * 1e3)
@@ -229,6 +231,7 @@ def plot_bias_startup(runs, path):
 
 # model error
 
+@functools.lru_cache(maxsize=None)
 def model_runs(runs):
     """Nominal and mismatch sample model.json of each locked corner."""
     folder = os.path.join(runs, "model")
@@ -391,35 +394,43 @@ def plot_code_temperature(runs, path):
     models = model_runs(runs)
     conversions = conversion_points(runs)
     agreements = agreement_points(runs)
+    nominals = {corner: model["nominal"] for corner, model in models.items() if model["nominal"] is not None}
+    if not nominals and not conversions and not agreements:
+        raise CurveError(f"no model, conv or agree run under {runs}")
     figure, (axes,) = new_figure()
-    plotted = False
+    temperatures = [TEMPERATURE_RANGE_C[0], TEMPERATURE_RANGE_C[1]]
 
-    for corner, model in models.items():
-        nominal = model["nominal"]
-        if nominal is not None:
-            axes.plot(nominal["temperatures"], nominal["codes"], color=COLOURS[corner], linewidth=1.2,
-                      label=f"model, {corner}")
-            plotted = True
+    for corner, nominal in nominals.items():
+        axes.plot(nominal["temperatures"], nominal["codes"], color=COLOURS[corner], linewidth=1.2)
+        temperatures += [nominal["temperatures"][0], nominal["temperatures"][-1]]
 
     for point in conversions:
         axes.plot(point["temperature"], point["code"], "o", color=COLOURS.get(point["corner"], "black"),
                   markeredgecolor="black", markersize=7)
-        plotted = True
-    if conversions:
-        axes.plot([], [], "o", color="white", markeredgecolor="black", label="transistors, 256 cycles")
+        temperatures.append(point["temperature"])
 
     for point in agreements:
         colour = COLOURS.get(point["corner"], "black")
         axes.plot(point["temperature"], point["transistor"], "s", color=colour, markeredgecolor="black",
                   markersize=5)
         axes.plot(point["temperature"], point["model"], "x", color=colour, markersize=7)
-        plotted = True
+        temperatures.append(point["temperature"])
+
+    # colours name the corners and markers the sources
+    shown = set(nominals) | {point["corner"] for point in conversions + agreements}
+    for corner in CORNERS:
+        if corner in shown:
+            axes.plot([], [], "s", color=COLOURS[corner], markersize=6, label=corner)
+    if nominals:
+        axes.plot([], [], color="grey", linewidth=1.2, label="model, noise-free code")
+    if conversions:
+        axes.plot([], [], "o", color="white", markeredgecolor="black", label="transistors, 256 cycles")
     for length in sorted({point["length"] for point in agreements}):
         axes.plot([], [], "s", color="white", markeredgecolor="black", label=f"transistors, {length} cycles, rescaled")
         axes.plot([], [], "x", color="black", label=f"model, {length} cycles, rescaled")
 
-    if not plotted:
-        raise CurveError(f"no model, conv or agree run under {runs}")
+    axes.set_xlim(min(temperatures) - 1, max(temperatures) + 1)
+    axes.set_ylim(-5, CODE_LENGTH + 4)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("code (256-cycle scale)")
     axes.grid(True, linewidth=0.4, alpha=0.6)
