@@ -1,0 +1,434 @@
+"""Block simulations behind the model: one ngspice run at the corner and mismatch sample that signoff sets.
+
+The deck holds the bias, core, array, bostra_sc, OTA and clock generator as they are wired in bostra_top,
+plus a second bias and comparator for the comparator offset. One netlist carries one set of mismatch
+draws, so the unit capacitances, the core voltages and the charges below all belong to the same sample.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+
+from bostra.schedule import Controller
+
+SOURCES = 7
+BLOCKS = 24
+COLUMNS = 12
+PERIOD_US = 125.0
+EDGE_US = 0.02
+LOGIC_DELAY_US = 3.0
+# transfers of the charge transient: the supply ramps up in phase 1 of cycle 0 with the reset closed,
+# CLK rises at 250 us (phase 2 of cycle 0, bit 0), falls 62.5 us later and rises again 125 us later
+# (phase 2 of cycle 1, bit 1). The op of this circuit can end with the bias off, so each transient
+# starts the circuit from its supply ramp, as in silicon, and phase 1 outlasts the 0.1 ms start-up.
+FIRST_RISE_US = 250.0
+RAMP_US = 10.0
+SETTLED_STATE_V = 1e-3
+SUPPLIES = (1.1, 1.3)
+TRANSIENT_TEMP = 37.0
+RESULT = "blocks.json"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def states():
+    """Every DEM state of the core: unit source on the odd transistor, and swap."""
+    return [(source, swap) for swap in (0, 1) for source in range(SOURCES)]
+
+
+def select_levels(source, swap):
+    onehot = [1 if index == source else 0 for index in range(SOURCES)]
+    return [1 - level for level in onehot] if swap else onehot
+
+
+def array_units(netlist):
+    """Unit instances of bostra_array by block: 0 to 11 are the A blocks of columns 0 to 11, 12 to 23 the B blocks.
+
+    Returns the ngspice capacitor names of the units and the fixed wiring capacitance from TOP to each
+    block's bottom plate, both read from the netlist that signoff simulates.
+    """
+    units = {block: [] for block in range(BLOCKS)}
+    wiring = [0.0] * BLOCKS
+    inside = False
+    with open(netlist) as handle:
+        lines = handle.read().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == "bostra_array"
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or len(words) < 4:
+            continue
+        plates = [words[1].lower(), words[2].lower()]
+        if "top" not in plates:
+            continue
+        other = plates[1] if plates[0] == "top" else plates[0]
+        match = re.fullmatch(r"xcol(\d+)_bp([ab])", other)
+        if not match:
+            continue
+        block = int(match.group(1)) + (COLUMNS if match.group(2) == "b" else 0)
+        if keyword.startswith("x") and "cap_cmim" in [word.lower() for word in words[3:]]:
+            units[block].append(f"c.xarray.{keyword}.c1")
+        elif keyword.startswith("c"):
+            wiring[block] += spice_number(words[3])
+    counts = [len(units[block]) for block in range(BLOCKS)]
+    if counts != [9] * COLUMNS + [1] * COLUMNS:
+        raise SimulationError(f"the array netlist has {counts} units per block, not 9 per A and 1 per B block")
+    return units, wiring
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower().split("=")[-1])
+    if not match:
+        raise SimulationError(f"unreadable value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def clock_points():
+    """CLK as a fraction of the supply, with the dense points after each edge of the whole-circuit decks."""
+    after = [0.005 * step for step in range(1, 41)] + [0.25, 0.3, 0.4, 0.5]
+    points = [(0.0, 0)]
+    for edge, level in ((FIRST_RISE_US, 1), (FIRST_RISE_US + PERIOD_US / 2, 0), (FIRST_RISE_US + PERIOD_US, 1)):
+        points.append((edge, 1 - level))
+        points.append((edge + EDGE_US, level))
+        points += [(edge + EDGE_US + step, level) for step in after]
+    return points
+
+
+def pwl(points, scale="{vdd}"):
+    pairs = [f"{time:.3f}u {scale if level else 0}" for time, level in points]
+    return "pwl(" + " ".join(pairs) + ")"
+
+
+def logic_source(name, first, second):
+    """A logic line that holds its cycle 0 level and takes its cycle 1 level at t_d into phase 1 of cycle 1."""
+    change = FIRST_RISE_US + PERIOD_US / 2 + LOGIC_DELAY_US
+    points = [(0.0, first), (change, first), (change + 0.005, second)]
+    return f"V{name} {name}_src 0 {pwl(points)}\nR{name} {name}_src {name} 2k"
+
+
+def core_deck(header, netlist, temperatures):
+    """Bias and core over every DEM state and temperature, and the comparator with a bias of its own."""
+    lines = [
+        "model core: core lines over DEM state and temperature, and the comparator offset",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        "",
+        "* supply, enable and bias",
+        "Vdda vdda 0 {vdd}",
+        "Ren vdda en 100k",
+        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "",
+        "* DEM state as a node voltage, so that one nested sweep covers every state",
+        "* states 0 to 6 put source k alone on transistor A, states 7 to 13 are the same sources with swap",
+        "Vstate state 0 0",
+    ]
+    for index in range(SOURCES):
+        lines.append(f"Bsel{index} sel{index} 0 V={{vdd}}*(v(state) > 6.5 ? (abs(v(state) - 7 - {index}) < 0.5 ? 0 : 1)"
+                     f" : (abs(v(state) - {index}) < 0.5 ? 1 : 0))")
+    lines += [
+        "Bswap swap 0 V={vdd}*(v(state) > 6.5 ? 1 : 0)",
+        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
+        "",
+        "* comparator with its own bias, inputs about its vcm",
+        "Xbias2 vdda 0 en vbp2 vbpc2 vcm2 iota2 icmp2 bostra_bias",
+        "XMota2 iota2 iota2 vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "Vdiff diff 0 0",
+        "Bcmp_p cmp_p 0 V=v(vcm2) + v(diff)/2",
+        "Bcmp_n cmp_n 0 V=v(vcm2) - v(diff)/2",
+        "Xcmp vdda 0 cmp_p cmp_n vdda icmp2 cmp_bit bostra_comparator",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* comparator offset, where its gain stages cross mid-supply with the master latch open",
+        "dc vdiff -20m 20m 0.05m",
+        "let second = v(xcmp.second) - v(vdda)/2",
+        "meas dc comparator_offset when second=0 cross=1",
+        "echo \"comparator_offset = $&comparator_offset\" > comparator.txt",
+        "destroy all",
+        "",
+        "* core lines",
+        f"dc temp {temperatures[0]} {temperatures[1]} {temperatures[2]} vstate 0 {2 * SOURCES - 1} 1",
+        "wrdata core.txt v(state) v(line_l) v(line_h)",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def charge_deck(header, netlist, supply, supplies, units):
+    """The integrator as in bostra_top, for the unit capacitances, the noise and the charge transients."""
+    controller = Controller(16)
+    cycle_zero = controller.cycle(0)
+    cycle_one = controller.cycle(1)
+    if cycle_zero.source != cycle_one.source or cycle_zero.swap != cycle_one.swap:
+        raise SimulationError("the two transfers of the charge transient must share one DEM state")
+    reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
+    lines = [
+        "model charge: unit capacitances, noise and the charge of each bit value into cint",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        "",
+        "* supply, enable and bias",
+        "* the op of the unit capacitances and the noise is powered, and each transient ramps from zero",
+        ".param powered=1",
+        f"Vdda vdda 0 pwl(0 {{vdd*powered}} {RAMP_US}u {{vdd}})",
+        "Ren vdda en 100k",
+        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "",
+        "* clock, with a dc part that holds phase 2 for the noise solve",
+        f"Vclk clk_wave 0 {pwl(clock_points())}",
+        "Vclk_hold clk_src clk_wave 0",
+        "Rclk clk_src clk 1k",
+        "Xclk vdda 0 clk ph1 ph1b ph1e ph2 ph2b ph2e strobe clkd bostra_clkgen",
+        "",
+        "* logic lines of cycles 0 and 1",
+    ]
+    levels = select_levels(cycle_zero.source, cycle_zero.swap)
+    for index in range(SOURCES):
+        lines.append(f"Vsel{index} sel{index} 0 {{vdd*{levels[index]}}}")
+    lines.append(f"Vswap swap 0 {{vdd*{cycle_zero.swap}}}")
+    for block in range(BLOCKS):
+        lines.append(logic_source(f"d{block}", cycle_zero.d >> block & 1, cycle_one.d >> block & 1))
+        lines.append(logic_source(f"v{block}", cycle_zero.v >> block & 1, cycle_one.v >> block & 1))
+    lines += [
+        f"Vrst rst_src 0 pwl(0 {{vdd}} {reset_fall:.3f}u {{vdd}} {reset_fall + 0.005:.3f}u 0)",
+        "Rrst rst_src rst 2k",
+        "Vchop chop 0 0",
+        "",
+        "* integrator, as in bostra_top",
+        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
+        "Xarray vdda 0 top line_l line_h 0 ph1b ph2 ph2b "
+        + " ".join(f"d{block}" for block in range(BLOCKS)) + " "
+        + " ".join(f"v{block}" for block in range(BLOCKS)) + " bostra_array",
+        "Xsc vdda 0 top vcm sump sumn inp inn outp outn vop von ph1 ph1e ph2e rst chop bostra_sc",
+        "Xota vdda 0 inp inn outp outn vcm iota bostra_ota",
+        "xcl_p vop 0 cap_cmim w=5.7u l=5.7u",
+        "xcl_n von 0 cap_cmim w=5.7u l=5.7u",
+        "* a dc path across each cint for the phase 2 noise solve, open in the transient",
+        "Rdc_p sump von 1e15",
+        "Rdc_n sumn vop 1e15",
+        "* reference input of the noise solves, which report output noise only",
+        "Vnoise noise_in 0 dc 0 ac 1",
+        "Rnoise noise_in 0 1k",
+        "",
+        "* the op has a second solution with VCM near 0.75 V and its follower off, which ngspice's",
+        "* transient fallback can return, so Newton starts VCM where the bias holds it",
+        ".nodeset v(vcm)=0.4",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "",
+        "* unit capacitances of this sample",
+        "echo \"block capacitance\" > units.txt",
+    ]
+    for block in range(BLOCKS):
+        for name in units[block]:
+            lines.append(f"echo \"{block} $&@{name}[capacitance]\" >> units.txt")
+    lines += [
+        "let cint = (@c.xsc.xcip.c1[capacitance] + @c.xsc.xcin.c1[capacitance])/2",
+        "let reset_offset = v(vop) - v(von)",
+        "echo \"cint = $&cint\" > scalars.txt",
+        "echo \"reset_offset = $&reset_offset\" >> scalars.txt",
+        "destroy all",
+        "",
+        "* sampled noise of the two top plates in phase 1, from the conversion rate up",
+        "noise v(top, xsc.dtop) vnoise dec 5 30 1g",
+        "echo \"noise_phase1 = $&onoise_total\" >> scalars.txt",
+        "destroy all",
+        "",
+        "* summing-node noise in phase 2, with a gigaohm across each cint",
+        f"alter vclk_hold dc = {supply}",
+        "alter rdc_p = 1e9",
+        "alter rdc_n = 1e9",
+        "noise v(sump, sumn) vnoise dec 5 30 1g",
+        "echo \"noise_phase2 = $&onoise_total\" >> scalars.txt",
+        "destroy all",
+        "",
+        "* charge transient at each supply, from the deck as written",
+    ]
+    end = FIRST_RISE_US + PERIOD_US + PERIOD_US / 2 - 0.5
+    probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
+    for level in supplies:
+        lines += [
+            f"alterparam vdd={level}",
+            "alterparam powered=0",
+            "reset",
+            f"option temp={TRANSIENT_TEMP}",
+            f"save {probes}",
+            f"tran 0.1u {end:.1f}u 0 1u",
+            f"wrdata charge_{level:.2f}.txt {probes}",
+            "destroy all",
+        ]
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit():
+    """ngspice start-up lines: the kit's compiled Verilog-A devices and one thread."""
+    folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    names = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+    missing = [name for name in names if not os.path.isfile(os.path.join(folder, name))]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} in {folder}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(folder, name)}" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status:
+        raise SimulationError(f"ngspice stopped with status {status} ({name}.log)")
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        text = handle.read()
+    for sign in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
+        if sign in text:
+            raise SimulationError(f"ngspice printed '{sign}' ({name}.log)")
+
+
+def simulate(folder, header, netlist, supply, supplies, temperatures):
+    """Run both model decks in folder and return the block parameters that they measured."""
+    units, wiring = array_units(netlist)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    run(folder, "model_core", core_deck(header, netlist, temperatures))
+    run(folder, "model_charge", charge_deck(header, netlist, supply, supplies, units))
+    return read(folder, wiring, supply, supplies, temperatures)
+
+
+def read_columns(path):
+    if not os.path.isfile(path):
+        raise SimulationError(f"no file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError:
+        raise SimulationError(f"{path}: unreadable row") from None
+    if not values or any(len(row) != len(names) for row in values):
+        raise SimulationError(f"{path}: {len(values)} rows that do not match {len(names)} names")
+    return {name.lower(): [row[index] for row in values] for index, name in enumerate(names)}
+
+
+def read_scalars(path, names):
+    if not os.path.isfile(path):
+        raise SimulationError(f"no file {path}")
+    scalars = {}
+    with open(path) as handle:
+        for line in handle:
+            name, _, value = line.partition("=")
+            try:
+                scalars[name.strip()] = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}: unreadable line {line.strip()!r}") from None
+    for name in names:
+        if name not in scalars or not math.isfinite(scalars[name]):
+            raise SimulationError(f"{path}: no {name}")
+    return scalars
+
+
+def sample_at(columns, time_us, name):
+    times = columns["time"]
+    at = time_us * 1e-6
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            fraction = (at - times[index - 1]) / (times[index] - times[index - 1])
+            return columns[name][index - 1] + fraction * (columns[name][index] - columns[name][index - 1])
+    raise SimulationError(f"{time_us} us lies beyond the charge transient")
+
+
+def transfers(columns):
+    """Line voltages and Cint states around the two transfers of the charge transient."""
+    before = (FIRST_RISE_US - 0.5, FIRST_RISE_US + PERIOD_US - 0.5)
+    after = (FIRST_RISE_US + PERIOD_US / 2 - 0.5, FIRST_RISE_US + PERIOD_US + PERIOD_US / 2 - 0.5)
+    result = []
+    reset_state = ((sample_at(columns, before[0], "v(sump)") - sample_at(columns, before[0], "v(von)"))
+                   - (sample_at(columns, before[0], "v(sumn)") - sample_at(columns, before[0], "v(vop)")))
+    if abs(reset_state) > SETTLED_STATE_V:
+        raise SimulationError(f"the integrator holds {reset_state:.3g} V at the end of its reset, not zero")
+    for start, end in zip(before, after):
+        state = {}
+        for label, time in (("start", start), ("end", end)):
+            state[label] = ((sample_at(columns, time, "v(sump)") - sample_at(columns, time, "v(von)"))
+                            - (sample_at(columns, time, "v(sumn)") - sample_at(columns, time, "v(vop)")))
+        result.append({
+            "line_low": sample_at(columns, start, "v(line_l)"),
+            "line_high": sample_at(columns, end, "v(line_h)"),
+            "step": state["end"] - state["start"],
+            "sum_difference": sample_at(columns, end, "v(sump)") - sample_at(columns, end, "v(sumn)"),
+        })
+    return result
+
+
+def read(folder, wiring, supply, supplies, temperatures):
+    units = read_columns(os.path.join(folder, "units.txt"))
+    capacitance = [0.0] * BLOCKS
+    counts = [0] * BLOCKS
+    for block, value in zip(units["block"], units["capacitance"]):
+        capacitance[int(block)] += value
+        counts[int(block)] += 1
+    if counts != [9] * COLUMNS + [1] * COLUMNS or min(capacitance) <= 0:
+        raise SimulationError("units.txt does not hold every unit of the array")
+    scalars = read_scalars(os.path.join(folder, "scalars.txt"), ("cint", "reset_offset", "noise_phase1", "noise_phase2"))
+    comparator = read_scalars(os.path.join(folder, "comparator.txt"), ("comparator_offset",))
+
+    # the nested sweep runs temperature inside DEM state
+    first, last, step = temperatures
+    count = int(round((last - first) / step)) + 1
+    columns = read_columns(os.path.join(folder, "core.txt"))
+    if len(columns["v(line_l)"]) != count * len(states()):
+        raise SimulationError(f"core.txt has {len(columns['v(line_l)'])} points, not {count} temperatures of {len(states())} states")
+    core = {}
+    for index, (source, swap) in enumerate(states()):
+        chosen = slice(index * count, (index + 1) * count)
+        state = columns["v(state)"][chosen]
+        if any(abs(value - index) > 1e-6 for value in state):
+            raise SimulationError(f"core.txt: state {index} is out of order")
+        low = columns["v(line_l)"][chosen]
+        high = columns["v(line_h)"][chosen]
+        core[f"{source} {swap}"] = {"vbe": low, "delta_vbe": [h - l for h, l in zip(high, low)]}
+
+    charge = {}
+    for level in supplies:
+        charge[f"{level:.2f}"] = transfers(read_columns(os.path.join(folder, f"charge_{level:.2f}.txt")))
+
+    return {
+        "supply": supply,
+        "temperatures": [first + index * step for index in range(count)],
+        "block_capacitance": [value + extra for value, extra in zip(capacitance, wiring)],
+        "cint": scalars["cint"],
+        "reset_offset": scalars["reset_offset"],
+        "comparator_offset": comparator["comparator_offset"],
+        "noise_phase1": scalars["noise_phase1"],
+        "noise_phase2": scalars["noise_phase2"],
+        "core": core,
+        "charge": charge,
+    }

@@ -1,0 +1,340 @@
+"""Error-and-noise model of Bostra: charge balance per cycle, the bit-true loop, and the reading.
+
+Each cycle moves a charge into Cint, written here in volts on Cint (the integrator state s):
+
+    step = gD * dVBE - gV * VBE + r(bit) + (1 - 2 chop) o
+
+gD and gV are the D and V block capacitances of the cycle over Cint, VBE and dVBE are the core lines
+of the cycle's DEM state at the temperature, r(bit) is what the transistor transient moved beyond
+those terms (top-switch charge, finite gain), and o is the charge of the OTA offset at the summing
+nodes, which the chopper reverses. The comparator gives bit 1 while s lies above its offset. The
+reading is T = a0 + a1 mu' + a2 mu'^2 + trim with mu' = (CODE - 0.5) / (len - 1).
+"""
+
+import argparse
+import json
+import math
+import os
+import random
+import sys
+
+import numpy as np
+
+from bostra import blocks
+from bostra.schedule import Controller
+
+EQUATION = os.path.join(os.path.dirname(__file__), "equation.json")
+TRIM_TEMPERATURE = 37.0
+TRIM_CONVERSIONS = 8
+LENGTH = 256
+SPAN = (25.0, 45.0)
+SPAN_STEP = 1.0
+SEED = 20261222
+
+
+class ModelError(Exception):
+    pass
+
+
+def mu_prime(code, length):
+    return (code - 0.5) / (length - 1)
+
+
+class Blocks:
+    """Block parameters of one corner and sample, as the model decks measured them."""
+
+    REQUIRED = ("supply", "temperatures", "block_capacitance", "cint", "comparator_offset",
+                "noise_phase1", "noise_phase2", "core", "charge")
+
+    def __init__(self, values):
+        missing = [name for name in self.REQUIRED if name not in values]
+        if missing:
+            raise ModelError(f"the block parameters lack {', '.join(missing)}")
+        try:
+            self.supply = float(values["supply"])
+            self.temperatures = np.array(values["temperatures"], dtype=float)
+            self.capacitance = np.array(values["block_capacitance"], dtype=float)
+            self.cint = float(values["cint"])
+            self.comparator_offset = float(values["comparator_offset"])
+            self.noise = (float(values["noise_phase1"]), float(values["noise_phase2"]))
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"garbled block parameter ({error})") from None
+        if self.capacitance.shape != (blocks.BLOCKS,) or not np.all(self.capacitance > 0) or not self.cint > 0:
+            raise ModelError("the array needs 24 positive block capacitances and a positive Cint")
+        if len(self.temperatures) < 3:
+            raise ModelError("the core lines need at least three temperatures")
+
+        # core lines as cubic fits over temperature
+        self.core = {}
+        order = min(3, len(self.temperatures) - 1)
+        for source, swap in blocks.states():
+            key = f"{source} {swap}"
+            if key not in values["core"]:
+                raise ModelError(f"no core lines for source {source}, swap {swap}")
+            vbe = np.array(values["core"][key]["vbe"], dtype=float)
+            delta = np.array(values["core"][key]["delta_vbe"], dtype=float)
+            if vbe.shape != self.temperatures.shape or delta.shape != self.temperatures.shape:
+                raise ModelError(f"core lines of state {key} do not match the temperatures")
+            self.core[(source, swap)] = (np.polyfit(self.temperatures, vbe, order),
+                                         np.polyfit(self.temperatures, delta, order))
+
+        self.gain = self.capacitance / self.cint
+        self.top_gain = self.gain.sum()
+        self.charge = {}
+        for label, transfers in values["charge"].items():
+            if len(transfers) != 2:
+                raise ModelError(f"the charge transient at {label} V needs two transfers")
+            self.charge[round(float(label), 2)] = transfers
+        if round(self.supply, 2) not in self.charge:
+            raise ModelError(f"no charge transient at the corner supply {self.supply} V")
+
+    @classmethod
+    def load(cls, path):
+        if not os.path.isfile(path):
+            raise ModelError(f"no block parameters {path}")
+        try:
+            with open(path) as handle:
+                values = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: {error}") from None
+        if not isinstance(values, dict):
+            raise ModelError(f"{path}: not a table of parameters")
+        return cls(values)
+
+    def lines(self, source, swap, temperature):
+        """VBE and dVBE of one DEM state at a temperature."""
+        vbe, delta = self.core[(source, swap)]
+        return np.polyval(vbe, temperature), np.polyval(delta, temperature)
+
+    def gains(self, d, v):
+        chosen_d = [block for block in range(blocks.BLOCKS) if d >> block & 1]
+        chosen_v = [block for block in range(blocks.BLOCKS) if v >> block & 1]
+        return self.gain[chosen_d].sum(), self.gain[chosen_v].sum()
+
+    def offset_step(self, supply):
+        """Charge of the summing-node offset in each transfer of the transient, chop low."""
+        return -self.top_gain * np.mean([transfer["sum_difference"] for transfer in self.charge[round(supply, 2)]])
+
+    def residue(self, bit, supply):
+        """What the transient moved beyond the line terms and the offset, for one bit value."""
+        controller = Controller(16)
+        cycles = [controller.cycle(0), controller.cycle(1)]
+        transfer = self.charge[round(supply, 2)][bit]
+        cycle = cycles[bit]
+        gain_d, gain_v = self.gains(cycle.d, cycle.v)
+        vbe = transfer["line_low"]
+        delta = transfer["line_high"] - transfer["line_low"]
+        return transfer["step"] - (gain_d * delta - gain_v * vbe) - self.offset_step(supply)
+
+    def noise_sigma(self):
+        """Estimated noise per cycle in volts on Cint, from the two .noise solves (an estimate)."""
+        return self.top_gain * math.hypot(*self.noise)
+
+
+class Loop:
+    """The bit-true loop of one corner and sample at one supply."""
+
+    def __init__(self, block_parameters, supply=None, noise=False, offsets=True):
+        self.blocks = block_parameters
+        self.supply = block_parameters.supply if supply is None else supply
+        self.residues = [block_parameters.residue(bit, self.supply) for bit in (0, 1)]
+        self.offset = block_parameters.offset_step(self.supply) if offsets else 0.0
+        self.threshold = block_parameters.comparator_offset if offsets else 0.0
+        self.sigma = block_parameters.noise_sigma() if noise else 0.0
+
+    def step(self, cycle, temperature):
+        vbe, delta = self.blocks.lines(cycle.source, cycle.swap, temperature)
+        gain_d, gain_v = self.blocks.gains(cycle.d, cycle.v)
+        return gain_d * delta - gain_v * vbe + self.residues[cycle.bit] + (1 - 2 * cycle.chop) * self.offset
+
+    def convert(self, temperature, length=LENGTH, rng=None):
+        """One conversion: CODE, and the integrator state after each cycle."""
+        controller = Controller(length)
+        state = 0.0
+        bit = 0
+        states = []
+        for _ in range(length):
+            cycle = controller.cycle(bit)
+            state += self.step(cycle, temperature)
+            if self.sigma and rng is not None:
+                state += rng.gauss(0.0, self.sigma)
+            states.append(state)
+            bit = 1 if state > self.threshold else 0
+        return controller.code, states
+
+    def balance(self, temperature, length=LENGTH):
+        """mu' of the charges averaged over the BDWA rotation and every DEM state of each bit value."""
+        steps = {0: [], 1: []}
+        for bit in (0, 1):
+            controller = Controller(length)
+            controller.cycle(0)
+            for _ in range(blocks.COLUMNS * blocks.SOURCES * 2):
+                steps[bit].append(self.step(controller_cycle(controller, bit), temperature))
+        zero = np.mean(steps[0])
+        one = np.mean(steps[1])
+        return zero / (zero - one)
+
+
+def controller_cycle(controller, bit):
+    """A cycle of the given bit value; the controller is restarted before it would complete."""
+    if controller.index == controller.length - 1:
+        pointer, source, swap = controller.pointer[:], controller.source[:], controller.swap[:]
+        controller.__init__(controller.length, controller.sources)
+        controller.cycle(0)
+        controller.pointer, controller.source, controller.swap = pointer, source, swap
+    cycle = controller.cycle(bit)
+    return cycle
+
+
+class Equation:
+    """The code-to-temperature equation of the datasheet, T = a0 + a1 mu' + a2 mu'^2."""
+
+    def __init__(self, coefficients):
+        if len(coefficients) != 3 or not all(math.isfinite(value) for value in coefficients):
+            raise ModelError("the equation needs three finite coefficients")
+        self.coefficients = [float(value) for value in coefficients]
+
+    @classmethod
+    def load(cls, path=EQUATION):
+        if not os.path.isfile(path):
+            raise ModelError(f"no equation {path}")
+        try:
+            with open(path) as handle:
+                values = json.load(handle)
+            return cls(values["coefficients"])
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ModelError(f"{path}: garbled equation ({error})") from None
+
+    @classmethod
+    def fit(cls, loop, temperatures):
+        balances = [loop.balance(temperature) for temperature in temperatures]
+        return cls(list(np.polyfit(balances, temperatures, 2)[::-1]))
+
+    def temperature(self, balance):
+        a0, a1, a2 = self.coefficients
+        return a0 + a1 * balance + a2 * balance ** 2
+
+    def slope(self, balance):
+        _, a1, a2 = self.coefficients
+        return a1 + 2 * a2 * balance
+
+
+def reading(equation, code, length=LENGTH):
+    return equation.temperature(mu_prime(code, length))
+
+
+def inaccuracy(block_parameters, equation, seed=SEED):
+    """Error of the trimmed reading over the span: one conversion at each temperature, with noise."""
+    loop = Loop(block_parameters, noise=True)
+    rng = random.Random(seed)
+    readings = [reading(equation, loop.convert(TRIM_TEMPERATURE, rng=rng)[0]) for _ in range(TRIM_CONVERSIONS)]
+    trim = TRIM_TEMPERATURE - float(np.mean(readings))
+    temperatures = np.arange(SPAN[0], SPAN[1] + SPAN_STEP / 2, SPAN_STEP)
+    errors = [reading(equation, loop.convert(temperature, rng=rng)[0]) + trim - temperature
+              for temperature in temperatures]
+    return trim, temperatures, np.array(errors)
+
+
+def supply_shift(block_parameters, equation):
+    """Shift of the balance between 1.1 and 1.3 V at 37 C, in degrees, from the charges at each supply."""
+    balances = []
+    for supply in blocks.SUPPLIES:
+        transfers = block_parameters.charge[round(supply, 2)]
+        zero, one = transfers[0]["step"], transfers[1]["step"]
+        balances.append(zero / (zero - one))
+    return abs(balances[1] - balances[0]) * abs(equation.slope(np.mean(balances))), balances
+
+
+def corner_environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not run by signoff: no {', '.join(missing)}")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), sample)
+
+
+def temperature_list(text):
+    first, last, step = (float(value) for value in text.split(":"))
+    if step <= 0 or last <= first:
+        raise ModelError(f"temperatures {text} are not first:last:step")
+    return first, last, step
+
+
+def simulate_corner(temperatures):
+    folder, header, netlist, supply, sample = corner_environment()
+    # a mismatch sample needs only its own supply; the nominal run adds both ends of the range
+    supplies = [supply] if sample else sorted({supply, *blocks.SUPPLIES})
+    values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures)
+    with open(os.path.join(folder, "blocks.json"), "w") as handle:
+        json.dump(values, handle, indent=1)
+    return folder, Blocks(values), sample
+
+
+def bench(arguments):
+    """The model command bench: block simulations, then the figures of the inaccuracy and supply rows."""
+    folder, block_parameters, sample = simulate_corner(temperature_list(arguments.temperatures))
+    equation = Equation.load()
+    trim, temperatures, errors = inaccuracy(block_parameters, equation)
+    loop = Loop(block_parameters)
+    figures = {
+        "error_max_c": errors.max(),
+        "error_min_c": errors.min(),
+        "trim_c": trim,
+        "balance_37": loop.balance(TRIM_TEMPERATURE),
+        "comparator_offset_mv": 1e3 * block_parameters.comparator_offset,
+        "ota_offset_step_mv": 1e3 * block_parameters.offset_step(block_parameters.supply),
+        "noise_estimate_uv": 1e6 * block_parameters.noise_sigma(),
+    }
+    if not sample:
+        shift, balances = supply_shift(block_parameters, equation)
+        figures["supply_shift_c"] = shift
+        figures["balance_1v1"] = balances[0]
+        figures["balance_1v3"] = balances[1]
+    record = {"trim_c": trim, "temperatures": list(temperatures), "errors_c": list(errors),
+              "codes": [loop.convert(temperature)[0] for temperature in temperatures]}
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def fit(arguments):
+    """Fit the datasheet equation to the balance of a nominal typical-corner run and write it."""
+    block_parameters = Blocks.load(arguments.blocks)
+    temperatures = np.arange(SPAN[0], SPAN[1] + 0.5, 1.0)
+    equation = Equation.fit(Loop(block_parameters, offsets=False), temperatures)
+    record = {
+        "about": "written by python3 -m bostra.model fit from the block parameters of the nominal typical-corner model run",
+        "source": arguments.source,
+        "coefficients": equation.coefficients,
+    }
+    with open(arguments.out, "w") as handle:
+        json.dump(record, handle, indent=1)
+        handle.write("\n")
+    print(" ".join(f"{value:.6g}" for value in equation.coefficients))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("bench", help="the model command bench, run by signoff")
+    command.add_argument("--temperatures", default=os.environ.get("BOSTRA_TEMPERATURES", "25:45:5"))
+    command.set_defaults(action=bench)
+    command = commands.add_parser("fit", help="fit the code-to-temperature equation")
+    command.add_argument("blocks")
+    command.add_argument("--source", required=True, help="the run that made the block parameters")
+    command.add_argument("--out", default=EQUATION)
+    command.set_defaults(action=fit)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.action(arguments)
+    except (ModelError, blocks.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
