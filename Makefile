@@ -27,3 +27,4 @@ clean:
 
 include mk/crossings.mk
 include mk/curves.mk
+include mk/linearity.mk

@@ -47,7 +47,7 @@ def main():
         folder, header, netlist, supply, _ = model.corner_environment()
         root = os.getcwd()
         transistors = convert_transistors(folder, root, header, netlist)
-        values = blocks.simulate(folder, header, netlist, supply, [supply], (25.0, 45.0, 5.0))
+        values = blocks.simulate(folder, header, netlist, supply, [supply], (25.0, 45.0, 10.0))
         block_parameters = model.Blocks(values)
         code, _ = model.Loop(block_parameters).convert(TEMPERATURE, length=LENGTH)
     except (model.ModelError, blocks.SimulationError, measure.MeasureError) as error:

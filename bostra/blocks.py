@@ -174,8 +174,23 @@ def core_deck(header, netlist, temperatures):
     return "\n".join(lines)
 
 
-def charge_deck(header, netlist, supply, supplies, units):
-    """The integrator as in bostra_top, for the unit capacitances, the noise and the charge transients."""
+def integrator(lines_before_sc=()):
+    """Core, array, bostra_sc and OTA as wired in bostra_top."""
+    return [
+        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
+        "Xarray vdda 0 top line_l line_h 0 ph1b ph2 ph2b "
+        + " ".join(f"d{block}" for block in range(BLOCKS)) + " "
+        + " ".join(f"v{block}" for block in range(BLOCKS)) + " bostra_array",
+        *lines_before_sc,
+        "Xsc vdda 0 top vcm sump sumn inp inn outp outn vop von ph1 ph1e ph2e rst chop bostra_sc",
+        "Xota vdda 0 inp inn outp outn vcm iota bostra_ota",
+        "xcl_p vop 0 cap_cmim w=5.7u l=5.7u",
+        "xcl_n von 0 cap_cmim w=5.7u l=5.7u",
+    ]
+
+
+def charge_deck(header, netlist, supplies, units):
+    """The integrator from its supply ramp through two transfers, for the charge of each bit value."""
     controller = Controller(16)
     cycle_zero = controller.cycle(0)
     cycle_one = controller.cycle(1)
@@ -183,22 +198,19 @@ def charge_deck(header, netlist, supply, supplies, units):
         raise SimulationError("the two transfers of the charge transient must share one DEM state")
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
     lines = [
-        "model charge: unit capacitances, noise and the charge of each bit value into cint",
+        "model charge: unit capacitances and the charge of each bit value into cint",
         f".include {header}",
         f".include {netlist}",
         ".options method=gear reltol=1e-4",
         "",
         "* supply, enable and bias",
-        "* the op of the unit capacitances and the noise is powered, and each transient ramps from zero",
-        ".param powered=1",
-        f"Vdda vdda 0 pwl(0 {{vdd*powered}} {RAMP_US}u {{vdd}})",
+        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
         "Ren vdda en 100k",
         "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
         "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
-        "* clock, with a dc part that holds phase 2 for the noise solve",
-        f"Vclk clk_wave 0 {pwl(clock_points())}",
-        "Vclk_hold clk_src clk_wave 0",
+        "* clock",
+        f"Vclk clk_src 0 {pwl(clock_points())}",
         "Rclk clk_src clk 1k",
         "Xclk vdda 0 clk ph1 ph1b ph1e ph2 ph2b ph2e strobe clkd bostra_clkgen",
         "",
@@ -217,72 +229,99 @@ def charge_deck(header, netlist, supply, supplies, units):
         "Vchop chop 0 0",
         "",
         "* integrator, as in bostra_top",
-        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
-        "Xarray vdda 0 top line_l line_h 0 ph1b ph2 ph2b "
-        + " ".join(f"d{block}" for block in range(BLOCKS)) + " "
-        + " ".join(f"v{block}" for block in range(BLOCKS)) + " bostra_array",
-        "Xsc vdda 0 top vcm sump sumn inp inn outp outn vop von ph1 ph1e ph2e rst chop bostra_sc",
-        "Xota vdda 0 inp inn outp outn vcm iota bostra_ota",
-        "xcl_p vop 0 cap_cmim w=5.7u l=5.7u",
-        "xcl_n von 0 cap_cmim w=5.7u l=5.7u",
-        "* a dc path across each cint for the phase 2 noise solve, open in the transient",
-        "Rdc_p sump von 1e15",
-        "Rdc_n sumn vop 1e15",
-        "* reference input of the noise solves, which report output noise only",
-        "Vnoise noise_in 0 dc 0 ac 1",
-        "Rnoise noise_in 0 1k",
-        "",
-        "* the op has a second solution with VCM near 0.75 V and its follower off, which ngspice's",
-        "* transient fallback can return, so Newton starts VCM where the bias holds it",
-        ".nodeset v(vcm)=0.4",
+        *integrator(),
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "",
-        "* unit capacitances of this sample",
-        "echo \"block capacitance\" > units.txt",
-    ]
-    for block in range(BLOCKS):
-        for name in units[block]:
-            lines.append(f"echo \"{block} $&@{name}[capacitance]\" >> units.txt")
-    lines += [
-        "let cint = (@c.xsc.xcip.c1[capacitance] + @c.xsc.xcin.c1[capacitance])/2",
-        "let reset_offset = v(vop) - v(von)",
-        "echo \"cint = $&cint\" > scalars.txt",
-        "echo \"reset_offset = $&reset_offset\" >> scalars.txt",
-        "destroy all",
-        "",
-        "* sampled noise of the two top plates in phase 1, from the conversion rate up",
-        "noise v(top, xsc.dtop) vnoise dec 5 30 1g",
-        "echo \"noise_phase1 = $&onoise_total\" >> scalars.txt",
-        "destroy all",
-        "",
-        "* summing-node noise in phase 2, with a gigaohm across each cint",
-        f"alter vclk_hold dc = {supply}",
-        "alter rdc_p = 1e9",
-        "alter rdc_n = 1e9",
-        "noise v(sump, sumn) vnoise dec 5 30 1g",
-        "echo \"noise_phase2 = $&onoise_total\" >> scalars.txt",
-        "destroy all",
-        "",
-        "* charge transient at each supply, from the deck as written",
     ]
     end = FIRST_RISE_US + PERIOD_US + PERIOD_US / 2 - 0.5
     probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
-    for level in supplies:
+    for index, level in enumerate(supplies):
+        if index:
+            lines += [f"alterparam vdd={level}", "reset"]
         lines += [
-            f"alterparam vdd={level}",
-            "alterparam powered=0",
-            "reset",
             f"option temp={TRANSIENT_TEMP}",
             f"save {probes}",
             f"tran 0.1u {end:.1f}u 0 1u",
             f"wrdata charge_{level:.2f}.txt {probes}",
-            "destroy all",
         ]
+        if not index:
+            lines += ["", "* unit capacitances of this sample", "echo \"block capacitance\" > units.txt"]
+            for block in range(BLOCKS):
+                for name in units[block]:
+                    lines.append(f"echo \"{block} $&@{name}[capacitance]\" >> units.txt")
+            lines += [
+                "let cint = (@c.xsc.xcip.c1[capacitance] + @c.xsc.xcin.c1[capacitance])/2",
+                "echo \"cint = $&cint\" > capacitance.txt",
+                "",
+            ]
+        lines.append("destroy all")
     lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist):
+    """The integrator held in each phase by static lines, for the .noise estimate."""
+    cycle = Controller(16).cycle(0)
+    levels = select_levels(cycle.source, cycle.swap)
+    phase_one = {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph2": 0, "ph2b": 1, "ph2e": 0}
+    lines = [
+        "model noise: noise of the integrator in each phase, an estimate from .noise",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        "",
+        "* supply, enable and bias",
+        "Vdda vdda 0 {vdd}",
+        "Ren vdda en 100k",
+        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "",
+        "* phase and logic lines of cycle 0, phase 1 with the reset open",
+    ]
+    lines += [f"V{name} {name} 0 {{vdd*{level}}}" for name, level in phase_one.items()]
+    lines += [f"Vsel{index} sel{index} 0 {{vdd*{levels[index]}}}" for index in range(SOURCES)]
+    lines.append(f"Vswap swap 0 {{vdd*{cycle.swap}}}")
+    for block in range(BLOCKS):
+        lines.append(f"Vd{block} d{block} 0 {{vdd*{cycle.d >> block & 1}}}")
+        lines.append(f"Vv{block} v{block} 0 {{vdd*{cycle.v >> block & 1}}}")
+    lines += [
+        "Vrst rst 0 0",
+        "Vchop chop 0 0",
+        "",
+        "* integrator, with a gigaohm across each cint for a dc path",
+        *integrator(),
+        "Rdc_p sump von 1g",
+        "Rdc_n sumn vop 1g",
+        "* reference input of the noise solves, which report output noise only",
+        "Vnoise noise_in 0 dc 0 ac 1",
+        "Rnoise noise_in 0 1k",
+        "",
+        "* the op has a second solution with VCM near 0.75 V and its follower off, so Newton starts VCM",
+        "* where the bias holds it",
+        ".nodeset v(vcm)=0.4",
+        "",
+        ".control",
+        "* sampled noise of the two top plates in phase 1, from the conversion rate up",
+        "noise v(top, xsc.dtop) vnoise dec 5 30 1g",
+        "echo \"noise_phase1 = $&onoise_total\" > noise.txt",
+        "destroy all",
+        "",
+        "* summing-node noise in phase 2",
+    ]
+    phase_two = {"ph1": 0, "ph1b": 1, "ph1e": 0, "ph2": 1, "ph2b": 0, "ph2e": 1}
+    lines += ["op", "let high = v(vdda)"]
+    for name, level in phase_two.items():
+        lines.append(f"alter v{name} dc = $&high" if level else f"alter v{name} dc = 0")
+    lines += [
+        "noise v(sump, sumn) vnoise dec 5 30 1g",
+        "echo \"noise_phase2 = $&onoise_total\" >> noise.txt",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -314,12 +353,18 @@ def run(folder, name, text):
 
 
 def simulate(folder, header, netlist, supply, supplies, temperatures):
-    """Run both model decks in folder and return the block parameters that they measured."""
+    """Run the model decks in folder and return the block parameters that they measured.
+
+    supplies lists the supplies of the charge transient, the corner supply first.
+    """
+    if not supplies or supplies[0] != supply:
+        raise SimulationError("the charge transient must run at the corner supply first")
     units, wiring = array_units(netlist)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     run(folder, "model_core", core_deck(header, netlist, temperatures))
-    run(folder, "model_charge", charge_deck(header, netlist, supply, supplies, units))
+    run(folder, "model_charge", charge_deck(header, netlist, supplies, units))
+    run(folder, "model_noise", noise_deck(header, netlist))
     return read(folder, wiring, supply, supplies, temperatures)
 
 
@@ -397,7 +442,8 @@ def read(folder, wiring, supply, supplies, temperatures):
         counts[int(block)] += 1
     if counts != [9] * COLUMNS + [1] * COLUMNS or min(capacitance) <= 0:
         raise SimulationError("units.txt does not hold every unit of the array")
-    scalars = read_scalars(os.path.join(folder, "scalars.txt"), ("cint", "reset_offset", "noise_phase1", "noise_phase2"))
+    scalars = read_scalars(os.path.join(folder, "capacitance.txt"), ("cint",))
+    scalars.update(read_scalars(os.path.join(folder, "noise.txt"), ("noise_phase1", "noise_phase2")))
     comparator = read_scalars(os.path.join(folder, "comparator.txt"), ("comparator_offset",))
 
     # the nested sweep runs temperature inside DEM state
@@ -425,7 +471,6 @@ def read(folder, wiring, supply, supplies, temperatures):
         "temperatures": [first + index * step for index in range(count)],
         "block_capacitance": [value + extra for value, extra in zip(capacitance, wiring)],
         "cint": scalars["cint"],
-        "reset_offset": scalars["reset_offset"],
         "comparator_offset": comparator["comparator_offset"],
         "noise_phase1": scalars["noise_phase1"],
         "noise_phase2": scalars["noise_phase2"],

@@ -142,34 +142,41 @@ class Loop:
         self.threshold = block_parameters.comparator_offset if offsets else 0.0
         self.sigma = block_parameters.noise_sigma() if noise else 0.0
 
-    def step(self, cycle, temperature):
+    def charge(self, cycle, temperature):
+        """Step of one cycle without the offset, which the chop reverses at the middle of a conversion."""
         vbe, delta = self.blocks.lines(cycle.source, cycle.swap, temperature)
         gain_d, gain_v = self.blocks.gains(cycle.d, cycle.v)
-        return gain_d * delta - gain_v * vbe + self.residues[cycle.bit] + (1 - 2 * cycle.chop) * self.offset
+        return gain_d * delta - gain_v * vbe + self.residues[cycle.bit]
+
+    def step(self, cycle, temperature):
+        return self.charge(cycle, temperature) + (1 - 2 * cycle.chop) * self.offset
 
     def convert(self, temperature, length=LENGTH, rng=None):
-        """One conversion: CODE, and the integrator state after each cycle."""
+        """One conversion: CODE, and the bit of each cycle."""
         controller = Controller(length)
         state = 0.0
         bit = 0
-        states = []
+        bits = []
         for _ in range(length):
             cycle = controller.cycle(bit)
+            bits.append(cycle.bit)
             state += self.step(cycle, temperature)
             if self.sigma and rng is not None:
                 state += rng.gauss(0.0, self.sigma)
-            states.append(state)
             bit = 1 if state > self.threshold else 0
-        return controller.code, states
+        return controller.code, bits
 
     def balance(self, temperature, length=LENGTH):
-        """mu' of the charges averaged over the BDWA rotation and every DEM state of each bit value."""
+        """mu' of the charges averaged over the BDWA rotation and every DEM state of each bit value.
+
+        The offset is left out, because the chop cancels it over every conversion.
+        """
         steps = {0: [], 1: []}
         for bit in (0, 1):
             controller = Controller(length)
             controller.cycle(0)
             for _ in range(blocks.COLUMNS * blocks.SOURCES * 2):
-                steps[bit].append(self.step(controller_cycle(controller, bit), temperature))
+                steps[bit].append(self.charge(controller_cycle(controller, bit), temperature))
         zero = np.mean(steps[0])
         one = np.mean(steps[1])
         return zero / (zero - one)
@@ -265,7 +272,7 @@ def temperature_list(text):
 def simulate_corner(temperatures):
     folder, header, netlist, supply, sample = corner_environment()
     # a mismatch sample needs only its own supply; the nominal run adds both ends of the range
-    supplies = [supply] if sample else sorted({supply, *blocks.SUPPLIES})
+    supplies = [supply] if sample else [supply] + [level for level in blocks.SUPPLIES if level != supply]
     values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures)
     with open(os.path.join(folder, "blocks.json"), "w") as handle:
         json.dump(values, handle, indent=1)
@@ -294,6 +301,13 @@ def bench(arguments):
         figures["balance_1v3"] = balances[1]
     record = {"trim_c": trim, "temperatures": list(temperatures), "errors_c": list(errors),
               "codes": [loop.convert(temperature)[0] for temperature in temperatures]}
+    first, last = block_parameters.temperatures[0], block_parameters.temperatures[-1]
+    if first < SPAN[0] or last > SPAN[1]:
+        sweep = np.arange(first, last + 0.5, 1.0)
+        codes = [loop.convert(temperature)[0] for temperature in sweep]
+        record["sweep"] = {"temperatures": list(sweep), "codes": codes,
+                           "errors_c": [reading(equation, code) + trim - temperature
+                                        for code, temperature in zip(codes, sweep)]}
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     for name, value in figures.items():
@@ -320,7 +334,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("bench", help="the model command bench, run by signoff")
-    command.add_argument("--temperatures", default=os.environ.get("BOSTRA_TEMPERATURES", "25:45:5"))
+    command.add_argument("--temperatures", default=os.environ.get("BOSTRA_TEMPERATURES", "25:45:10"))
     command.set_defaults(action=bench)
     command = commands.add_parser("fit", help="fit the code-to-temperature equation")
     command.add_argument("blocks")
