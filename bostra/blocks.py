@@ -19,12 +19,18 @@ COLUMNS = 12
 PERIOD_US = 125.0
 EDGE_US = 0.02
 LOGIC_DELAY_US = 3.0
-# transfers of the charge transient: the supply ramps up in phase 1 of cycle 0 with the reset closed,
-# CLK rises at 250 us (phase 2 of cycle 0, bit 0), falls 62.5 us later and rises again 125 us later
-# (phase 2 of cycle 1, bit 1). The op of this circuit can end with the bias off, so each transient
-# starts the circuit from its supply ramp, as in silicon, and phase 1 outlasts the 0.1 ms start-up.
-FIRST_RISE_US = 250.0
+# the charge transient: the supply ramps up in phase 1 of cycle 0 with the reset closed, and CLK rises
+# at 1 ms for the transfer of cycle 0 (bit 0), then runs cycles 1 (bit 1) and 2 (bit 0). The op of this
+# circuit can end with the bias off, so each transient starts from its supply ramp, as in silicon.
+# The charges are taken from cycles 1 and 2, whose lines carry the pumping of a previous phase 2 as in
+# a conversion; the first transfer's LINE_L sat 26 to 40 uV apart from the next one at ff_hot and ss_cold.
+TRANSIENT_BITS = (0, 1, 0)
+MEASURED = {1: 1, 0: 2}
+FIRST_RISE_US = 1000.0
 RAMP_US = 10.0
+# the step may grow to 10 us while the bias settles; after each clock edge the clock source carries
+# points through the phase edges and the logic clock delay, where the whole-circuit decks need 1 us
+MAX_STEP_US = 10.0
 SETTLED_STATE_V = 1e-3
 SUPPLIES = (1.1, 1.3)
 TRANSIENT_TEMP = 37.0
@@ -98,8 +104,14 @@ def spice_number(text):
 def clock_points():
     """CLK as a fraction of the supply, with the dense points after each edge of the whole-circuit decks."""
     after = [0.005 * step for step in range(1, 41)] + [0.25, 0.3, 0.4, 0.5]
+    after += [0.5 + 0.1 * step for step in range(1, 56)]
     points = [(0.0, 0)]
-    for edge, level in ((FIRST_RISE_US, 1), (FIRST_RISE_US + PERIOD_US / 2, 0), (FIRST_RISE_US + PERIOD_US, 1)):
+    edges = []
+    for cycle in range(len(TRANSIENT_BITS)):
+        edges.append((FIRST_RISE_US + cycle * PERIOD_US, 1))
+        if cycle < len(TRANSIENT_BITS) - 1:
+            edges.append((FIRST_RISE_US + PERIOD_US / 2 + cycle * PERIOD_US, 0))
+    for edge, level in edges:
         points.append((edge, 1 - level))
         points.append((edge + EDGE_US, level))
         points += [(edge + EDGE_US + step, level) for step in after]
@@ -111,10 +123,17 @@ def pwl(points, scale="{vdd}"):
     return "pwl(" + " ".join(pairs) + ")"
 
 
-def logic_source(name, first, second):
-    """A logic line that holds its cycle 0 level and takes its cycle 1 level at t_d into phase 1 of cycle 1."""
-    change = FIRST_RISE_US + PERIOD_US / 2 + LOGIC_DELAY_US
-    points = [(0.0, first), (change, first), (change + 0.005, second)]
+def transient_cycles():
+    controller = Controller(16)
+    return [controller.cycle(bit) for bit in TRANSIENT_BITS]
+
+
+def logic_source(name, levels):
+    """A logic line that takes the level of each cycle at t_d into its phase 1."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        change = FIRST_RISE_US + PERIOD_US / 2 + LOGIC_DELAY_US + (cycle - 1) * PERIOD_US
+        points += [(change, levels[cycle - 1]), (change + 0.005, levels[cycle])]
     return f"V{name} {name}_src 0 {pwl(points)}\nR{name} {name}_src {name} 2k"
 
 
@@ -191,11 +210,7 @@ def integrator(lines_before_sc=()):
 
 def charge_deck(header, netlist, supplies, units):
     """The integrator from its supply ramp through two transfers, for the charge of each bit value."""
-    controller = Controller(16)
-    cycle_zero = controller.cycle(0)
-    cycle_one = controller.cycle(1)
-    if cycle_zero.source != cycle_one.source or cycle_zero.swap != cycle_one.swap:
-        raise SimulationError("the two transfers of the charge transient must share one DEM state")
+    cycles = transient_cycles()
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
     lines = [
         "model charge: unit capacitances and the charge of each bit value into cint",
@@ -214,15 +229,15 @@ def charge_deck(header, netlist, supplies, units):
         "Rclk clk_src clk 1k",
         "Xclk vdda 0 clk ph1 ph1b ph1e ph2 ph2b ph2e strobe clkd bostra_clkgen",
         "",
-        "* logic lines of cycles 0 and 1",
+        "* logic lines of each cycle",
     ]
-    levels = select_levels(cycle_zero.source, cycle_zero.swap)
+    steering = [select_levels(cycle.source, cycle.swap) for cycle in cycles]
     for index in range(SOURCES):
-        lines.append(f"Vsel{index} sel{index} 0 {{vdd*{levels[index]}}}")
-    lines.append(f"Vswap swap 0 {{vdd*{cycle_zero.swap}}}")
+        lines.append(logic_source(f"sel{index}", [levels[index] for levels in steering]))
+    lines.append(logic_source("swap", [cycle.swap for cycle in cycles]))
     for block in range(BLOCKS):
-        lines.append(logic_source(f"d{block}", cycle_zero.d >> block & 1, cycle_one.d >> block & 1))
-        lines.append(logic_source(f"v{block}", cycle_zero.v >> block & 1, cycle_one.v >> block & 1))
+        lines.append(logic_source(f"d{block}", [cycle.d >> block & 1 for cycle in cycles]))
+        lines.append(logic_source(f"v{block}", [cycle.v >> block & 1 for cycle in cycles]))
     lines += [
         f"Vrst rst_src 0 pwl(0 {{vdd}} {reset_fall:.3f}u {{vdd}} {reset_fall + 0.005:.3f}u 0)",
         "Rrst rst_src rst 2k",
@@ -235,7 +250,7 @@ def charge_deck(header, netlist, supplies, units):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    end = FIRST_RISE_US + PERIOD_US + PERIOD_US / 2 - 0.5
+    end = FIRST_RISE_US + (len(TRANSIENT_BITS) - 1) * PERIOD_US + PERIOD_US / 2 - 0.5
     probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
     for index, level in enumerate(supplies):
         if index:
@@ -243,7 +258,7 @@ def charge_deck(header, netlist, supplies, units):
         lines += [
             f"option temp={TRANSIENT_TEMP}",
             f"save {probes}",
-            f"tran 0.1u {end:.1f}u 0 1u",
+            f"tran 0.1u {end:.1f}u 0 {MAX_STEP_US}u",
             f"wrdata charge_{level:.2f}.txt {probes}",
         ]
         if not index:
@@ -411,9 +426,9 @@ def sample_at(columns, time_us, name):
 
 
 def transfers(columns):
-    """Line voltages and Cint states around the two transfers of the charge transient."""
-    before = (FIRST_RISE_US - 0.5, FIRST_RISE_US + PERIOD_US - 0.5)
-    after = (FIRST_RISE_US + PERIOD_US / 2 - 0.5, FIRST_RISE_US + PERIOD_US + PERIOD_US / 2 - 0.5)
+    """Line voltages and Cint states around each transfer of the charge transient."""
+    before = [FIRST_RISE_US - 0.5 + cycle * PERIOD_US for cycle in range(len(TRANSIENT_BITS))]
+    after = [time + PERIOD_US / 2 for time in before]
     result = []
     reset_state = ((sample_at(columns, before[0], "v(sump)") - sample_at(columns, before[0], "v(von)"))
                    - (sample_at(columns, before[0], "v(sumn)") - sample_at(columns, before[0], "v(vop)")))

@@ -82,8 +82,8 @@ class Blocks:
         self.top_gain = self.gain.sum()
         self.charge = {}
         for label, transfers in values["charge"].items():
-            if len(transfers) != 2:
-                raise ModelError(f"the charge transient at {label} V needs two transfers")
+            if len(transfers) != len(blocks.TRANSIENT_BITS):
+                raise ModelError(f"the charge transient at {label} V needs {len(blocks.TRANSIENT_BITS)} transfers")
             self.charge[round(float(label), 2)] = transfers
         if round(self.supply, 2) not in self.charge:
             raise ModelError(f"no charge transient at the corner supply {self.supply} V")
@@ -113,14 +113,14 @@ class Blocks:
 
     def offset_step(self, supply):
         """Charge of the summing-node offset in each transfer of the transient, chop low."""
-        return -self.top_gain * np.mean([transfer["sum_difference"] for transfer in self.charge[round(supply, 2)]])
+        transfers = self.charge[round(supply, 2)]
+        return -self.top_gain * np.mean([transfers[index]["sum_difference"] for index in blocks.MEASURED.values()])
 
     def residue(self, bit, supply):
         """What the transient moved beyond the line terms and the offset, for one bit value."""
-        controller = Controller(16)
-        cycles = [controller.cycle(0), controller.cycle(1)]
-        transfer = self.charge[round(supply, 2)][bit]
-        cycle = cycles[bit]
+        index = blocks.MEASURED[bit]
+        transfer = self.charge[round(supply, 2)][index]
+        cycle = blocks.transient_cycles()[index]
         gain_d, gain_v = self.gains(cycle.d, cycle.v)
         vbe = transfer["line_low"]
         delta = transfer["line_high"] - transfer["line_low"]
@@ -247,7 +247,7 @@ def supply_shift(block_parameters, equation):
     balances = []
     for supply in blocks.SUPPLIES:
         transfers = block_parameters.charge[round(supply, 2)]
-        zero, one = transfers[0]["step"], transfers[1]["step"]
+        zero, one = transfers[blocks.MEASURED[0]]["step"], transfers[blocks.MEASURED[1]]["step"]
         balances.append(zero / (zero - one))
     return abs(balances[1] - balances[0]) * abs(equation.slope(np.mean(balances))), balances
 

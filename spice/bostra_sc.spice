@@ -66,7 +66,9 @@ XMODN OUTN CHOPD VOP VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XMODP OUTN CHOPB VOP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
-XCWT DTOP VSSA cparasitic c=60f
+* the dummy top plate carries the 79 fF that extraction finds on TOP, so the two summing nodes take the
+* same common-mode charge at every supply; with 60 fF the supply shift at ff_hot read 0.12 C
+XCWT DTOP VSSA cparasitic c=79f
 XCWSP SUMP VSSA cparasitic c=15f
 XCWSN SUMN VSSA cparasitic c=15f
 XCWOP VOP VSSA cparasitic c=15f

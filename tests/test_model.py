@@ -22,8 +22,7 @@ def ideal(a_units=None, offset=0.0, supplies=(1.1, 1.2, 1.3)):
     values = {"supply": 1.2, "temperatures": temperatures, "block_capacitance": capacitance, "cint": CINT,
               "comparator_offset": 0.0, "noise_phase1": 0.0, "noise_phase2": 0.0, "core": core, "charge": {}}
     top_gain = sum(capacitance) / CINT
-    controller = Controller(16)
-    cycles = [controller.cycle(0), controller.cycle(1)]
+    cycles = blocks.transient_cycles()
     for supply in supplies:
         transfers = []
         for cycle in cycles:
@@ -132,7 +131,7 @@ def test_supply_shift_is_zero_for_equal_charges_and_follows_a_shift():
     equation = model.Equation([0.0, 40.0, 0.0])
     shift, _ = model.supply_shift(model.Blocks(values), equation)
     assert shift == pytest.approx(0.0, abs=1e-12)
-    values["charge"]["1.30"][0]["step"] *= 1.001
+    values["charge"]["1.30"][blocks.MEASURED[0]]["step"] *= 1.001
     shift, (low, high) = model.supply_shift(model.Blocks(values), equation)
     assert shift == pytest.approx(40.0 * abs(high - low))
     assert shift == pytest.approx(0.01, rel=0.01)
