@@ -32,6 +32,8 @@ RAMP_US = 10.0
 # points through the phase edges and the logic clock delay, where the whole-circuit decks need 1 us
 MAX_STEP_US = 10.0
 SETTLED_STATE_V = 1e-3
+# VCM of a started bias lies at 0.36 to 0.47 V over every corner and 0 to 70 C
+VCM_RANGE = (0.3, 0.55)
 SUPPLIES = (1.1, 1.3)
 TRANSIENT_TEMP = 37.0
 RESULT = "blocks.json"
@@ -171,6 +173,10 @@ def core_deck(header, netlist, temperatures):
         "Bcmp_n cmp_n 0 V=v(vcm2) - v(diff)/2",
         "Xcmp vdda 0 cmp_p cmp_n vdda icmp2 cmp_bit bostra_comparator",
         "",
+        "* each bias has a zero-current state, and an op can find it, so Newton starts VCM where the bias",
+        "* holds it; the VCM of each solve is written out and checked",
+        ".nodeset v(vcm)=0.4 v(vcm2)=0.4",
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -179,12 +185,14 @@ def core_deck(header, netlist, temperatures):
         "dc vdiff -20m 20m 0.05m",
         "let second = v(xcmp.second) - v(vdda)/2",
         "meas dc comparator_offset when second=0 cross=1",
+        "meas dc comparator_vcm find v(vcm2) at=0",
         "echo \"comparator_offset = $&comparator_offset\" > comparator.txt",
+        "echo \"comparator_vcm = $&comparator_vcm\" >> comparator.txt",
         "destroy all",
         "",
         "* core lines",
         f"dc temp {temperatures[0]} {temperatures[1]} {temperatures[2]} vstate 0 {2 * SOURCES - 1} 1",
-        "wrdata core.txt v(state) v(line_l) v(line_h)",
+        "wrdata core.txt v(state) v(line_l) v(line_h) v(vcm)",
         "rusage all",
         ".endc",
         ".end",
@@ -318,9 +326,14 @@ def noise_deck(header, netlist):
         ".nodeset v(vcm)=0.4",
         "",
         ".control",
+        "op",
+        "let vcm_op = v(vcm)",
+        "echo \"noise_vcm = $&vcm_op\" > noise.txt",
+        "destroy all",
+        "",
         "* sampled noise of the two top plates in phase 1, from the conversion rate up",
         "noise v(top, xsc.dtop) vnoise dec 5 30 1g",
-        "echo \"noise_phase1 = $&onoise_total\" > noise.txt",
+        "echo \"noise_phase1 = $&onoise_total\" >> noise.txt",
         "destroy all",
         "",
         "* summing-node noise in phase 2",
@@ -458,8 +471,12 @@ def read(folder, wiring, supply, supplies, temperatures):
     if counts != [9] * COLUMNS + [1] * COLUMNS or min(capacitance) <= 0:
         raise SimulationError("units.txt does not hold every unit of the array")
     scalars = read_scalars(os.path.join(folder, "capacitance.txt"), ("cint",))
-    scalars.update(read_scalars(os.path.join(folder, "noise.txt"), ("noise_phase1", "noise_phase2")))
-    comparator = read_scalars(os.path.join(folder, "comparator.txt"), ("comparator_offset",))
+    scalars.update(read_scalars(os.path.join(folder, "noise.txt"), ("noise_vcm", "noise_phase1", "noise_phase2")))
+    if not VCM_RANGE[0] < scalars["noise_vcm"] < VCM_RANGE[1]:
+        raise SimulationError(f"the bias of the noise solves is off (VCM {scalars['noise_vcm']:.3f} V)")
+    comparator = read_scalars(os.path.join(folder, "comparator.txt"), ("comparator_offset", "comparator_vcm"))
+    if not VCM_RANGE[0] < comparator["comparator_vcm"] < VCM_RANGE[1]:
+        raise SimulationError(f"the comparator's bias is off (VCM {comparator['comparator_vcm']:.3f} V)")
 
     # the nested sweep runs temperature inside DEM state
     first, last, step = temperatures
@@ -473,6 +490,8 @@ def read(folder, wiring, supply, supplies, temperatures):
         state = columns["v(state)"][chosen]
         if any(abs(value - index) > 1e-6 for value in state):
             raise SimulationError(f"core.txt: state {index} is out of order")
+        if not all(VCM_RANGE[0] < value < VCM_RANGE[1] for value in columns["v(vcm)"][chosen]):
+            raise SimulationError(f"core.txt: the bias is off in state {index}")
         low = columns["v(line_l)"][chosen]
         high = columns["v(line_h)"][chosen]
         core[f"{source} {swap}"] = {"vbe": low, "delta_vbe": [h - l for h, l in zip(high, low)]}
