@@ -31,6 +31,7 @@ RAMP_US = 10.0
 # the step may grow to 10 us while the bias settles; after each clock edge the clock source carries
 # points through the phase edges and the logic clock delay, where the whole-circuit decks need 1 us
 MAX_STEP_US = 10.0
+NOISE_SETTLE_US = 500.0
 SETTLED_STATE_V = 1e-3
 # VCM of a started bias lies at 0.36 to 0.47 V over every corner and 0 to 70 C
 VCM_RANGE = (0.3, 0.55)
@@ -284,8 +285,13 @@ def charge_deck(header, netlist, supplies, units):
     return "\n".join(lines)
 
 
-def noise_deck(header, netlist):
-    """The integrator held in each phase by static lines, for the .noise estimate."""
+def noise_deck(header, netlist, nodesets=None):
+    """The integrator held in phase 1 by static lines, for the .noise estimate.
+
+    Without nodesets the deck settles the circuit from a supply ramp and writes every node voltage,
+    and with them it starts Newton there and runs the noise solves, because an op from scratch can
+    land on the zero-current state of the bias.
+    """
     cycle = Controller(16).cycle(0)
     levels = select_levels(cycle.source, cycle.swap)
     phase_one = {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph2": 0, "ph2b": 1, "ph2e": 0}
@@ -296,19 +302,23 @@ def noise_deck(header, netlist):
         ".options method=gear reltol=1e-4",
         "",
         "* supply, enable and bias",
-        "Vdda vdda 0 {vdd}",
+        f"Vdda vdda 0 dc {{vdd}} pwl(0 0 {RAMP_US}u {{vdd}})",
         "Ren vdda en 100k",
         "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
         "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
         "* phase and logic lines of cycle 0, phase 1 with the reset open",
     ]
-    lines += [f"V{name} {name} 0 {{vdd*{level}}}" for name, level in phase_one.items()]
-    lines += [f"Vsel{index} sel{index} 0 {{vdd*{levels[index]}}}" for index in range(SOURCES)]
-    lines.append(f"Vswap swap 0 {{vdd*{cycle.swap}}}")
+    def static(name, level):
+        # each line rises with the supply, and its dc value is that of the powered circuit
+        return f"V{name} {name} 0 dc {{vdd*{level}}} pwl(0 0 {RAMP_US}u {{vdd*{level}}})"
+
+    lines += [static(name, level) for name, level in phase_one.items()]
+    lines += [static(f"sel{index}", levels[index]) for index in range(SOURCES)]
+    lines.append(static("swap", cycle.swap))
     for block in range(BLOCKS):
-        lines.append(f"Vd{block} d{block} 0 {{vdd*{cycle.d >> block & 1}}}")
-        lines.append(f"Vv{block} v{block} 0 {{vdd*{cycle.v >> block & 1}}}")
+        lines.append(static(f"d{block}", cycle.d >> block & 1))
+        lines.append(static(f"v{block}", cycle.v >> block & 1))
     lines += [
         "Vrst rst 0 0",
         "Vchop chop 0 0",
@@ -321,9 +331,21 @@ def noise_deck(header, netlist):
         "Vnoise noise_in 0 dc 0 ac 1",
         "Rnoise noise_in 0 1k",
         "",
-        "* the op has a second solution with VCM near 0.75 V and its follower off, so Newton starts VCM",
-        "* where the bias holds it",
-        ".nodeset v(vcm)=0.4",
+    ]
+    if nodesets is None:
+        return "\n".join(lines + [
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran 1u {NOISE_SETTLE_US}u {NOISE_SETTLE_US - 2}u 1u",
+            "wrdata settled.txt all",
+            ".endc",
+            ".end",
+            "",
+        ])
+    lines += ["* every node where the circuit settled after its supply ramp"]
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodesets.items())]
+    lines += [
         "",
         ".control",
         "op",
@@ -351,6 +373,23 @@ def noise_deck(header, netlist):
         "",
     ]
     return "\n".join(lines)
+
+
+def settled_nodes(path):
+    """Node voltages at the end of the settling run, for nodesets; device-internal nodes are left out."""
+    columns = read_columns(path)
+    nodes = {}
+    for name, values in columns.items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", name) or re.fullmatch(r"([^()#:]+)", name)
+        if not match or name == "time" or "#" in name:
+            continue
+        node = match.group(1)
+        if node in ("0", "gnd"):
+            continue
+        nodes[node] = values[-1]
+    if "vcm" not in nodes:
+        raise SimulationError(f"{path} holds no node vcm")
+    return nodes
 
 
 def spiceinit():
@@ -392,7 +431,8 @@ def simulate(folder, header, netlist, supply, supplies, temperatures):
         handle.write(spiceinit())
     run(folder, "model_core", core_deck(header, netlist, temperatures))
     run(folder, "model_charge", charge_deck(header, netlist, supplies, units))
-    run(folder, "model_noise", noise_deck(header, netlist))
+    run(folder, "model_settle", noise_deck(header, netlist))
+    run(folder, "model_noise", noise_deck(header, netlist, settled_nodes(os.path.join(folder, "settled.txt"))))
     return read(folder, wiring, supply, supplies, temperatures)
 
 
