@@ -257,7 +257,10 @@ def corner_environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ModelError(f"not run by signoff: no {', '.join(missing)}")
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    try:
+        sample = int(os.environ.get("SIGNOFF_SEED") or 0)
+    except ValueError:
+        raise ModelError(f"unreadable SIGNOFF_SEED {os.environ['SIGNOFF_SEED']!r}") from None
     return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
             float(os.environ["SIGNOFF_VDD"]), sample)
 
@@ -279,13 +282,15 @@ def simulate_corner(temperatures):
     return folder, Blocks(values), sample
 
 
-def bench(arguments):
-    """The model command bench: block simulations, then the figures of the inaccuracy and supply rows."""
-    folder, block_parameters, sample = simulate_corner(temperature_list(arguments.temperatures))
+def figures(folder, block_parameters, sample):
+    """Figures of the inaccuracy and supply rows from the block parameters, and the record in model.json.
+
+    sample is the mismatch sample's number, 0 for the nominal run, and seeds the noise of its conversions.
+    """
     equation = Equation.load()
-    trim, temperatures, errors = inaccuracy(block_parameters, equation)
+    trim, temperatures, errors = inaccuracy(block_parameters, equation, SEED + sample)
     loop = Loop(block_parameters)
-    figures = {
+    values = {
         "error_max_c": errors.max(),
         "error_min_c": errors.min(),
         "trim_c": trim,
@@ -296,9 +301,9 @@ def bench(arguments):
     }
     if not sample:
         shift, balances = supply_shift(block_parameters, equation)
-        figures["supply_shift_c"] = shift
-        figures["balance_1v1"] = balances[0]
-        figures["balance_1v3"] = balances[1]
+        values["supply_shift_c"] = shift
+        values["balance_1v1"] = balances[0]
+        values["balance_1v3"] = balances[1]
     record = {"trim_c": trim, "temperatures": list(temperatures), "errors_c": list(errors),
               "codes": [loop.convert(temperature)[0] for temperature in temperatures]}
     first, last = block_parameters.temperatures[0], block_parameters.temperatures[-1]
@@ -310,7 +315,22 @@ def bench(arguments):
                                         for code, temperature in zip(codes, sweep)]}
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
-    for name, value in figures.items():
+    return values
+
+
+def bench(arguments):
+    """The model command bench: block simulations, then the figures of the inaccuracy and supply rows."""
+    folder, block_parameters, sample = simulate_corner(temperature_list(arguments.temperatures))
+    for name, value in figures(folder, block_parameters, sample).items():
+        print(f"{name} = {value:.6g}")
+
+
+def replay(arguments):
+    """Figures again from the block parameters that a run of the bench left in its folder."""
+    block_parameters = Blocks.load(os.path.join(arguments.folder, "blocks.json"))
+    name = os.path.basename(os.path.normpath(arguments.folder))
+    sample = int(name.rpartition("_sample_")[2]) if "_sample_" in name else 0
+    for name, value in figures(arguments.folder, block_parameters, sample).items():
         print(f"{name} = {value:.6g}")
 
 
@@ -336,6 +356,9 @@ def main(argv=None):
     command = commands.add_parser("bench", help="the model command bench, run by signoff")
     command.add_argument("--temperatures", default=os.environ.get("BOSTRA_TEMPERATURES", "25:45:10"))
     command.set_defaults(action=bench)
+    command = commands.add_parser("replay", help="figures again from a run folder's block parameters")
+    command.add_argument("folder")
+    command.set_defaults(action=replay)
     command = commands.add_parser("fit", help="fit the code-to-temperature equation")
     command.add_argument("blocks")
     command.add_argument("--source", required=True, help="the run that made the block parameters")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the specification, the plan and the locked limits. A second set of cases was raised later against the same plan. Each row below is a failing case that held for the plan, the fix now in the design, and the bench or run that covers it. Rows whose part is not built yet say so, and their rule is carried in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and read only the specification, the plan and the locked limits. A second set of cases was raised later against the same plan. Each row below is a failing case that held for the plan, the fix now in the design, and the bench or run that covers it. 
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - The swap crossbar carried the bias current, so every sampled delta-VBE was high by 6 I_u R_on (about 7.6 mV, 20 C before trim).
      - serious
      - Each unit source is steered directly to transistor A or B (``bostra_core_source``), and the crossbar between the transistors and LINE_L and LINE_H only senses.
-     - ``core`` (each line against its transistor node in both swap states, row ``core_line_error``); ``supply_shift`` once the model exists
+     - ``core`` (each line against its transistor node in both swap states, row ``core_line_error``); ``supply_shift`` (``model`` bench at every locked corner)
    * - The first conversion after EN ran on a bias still starting, about 2 C off.
      - serious
      - ``bostra_ctrl`` holds int_rst for 16 cycles (2 ms) after rst_n or en rises, and done pulses only after a complete conversion.
@@ -34,23 +34,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A bit value with an odd count left one unpaired swap, 0.27 C at 3 sigma with one npn13G2 instance per transistor.
      - moderate
      - Each transistor is ten npn13G2 instances.
-     - the model's per-instance mismatch draws (not built yet)
+     - ``inaccuracy_high`` and ``inaccuracy_low`` over 20 mismatch samples at each corner (``model`` bench, whose core lines carry the draw of every npn13G2 instance and unit source in every DEM and swap state)
    * - CI time did not close within 30 minutes on 8 cores.
      - moderate
      - ``bostra_ctrl`` takes a conversion length, ``clip`` and ``power`` run 16 cycles, and the array bench solves small-signal charge gains instead of a transient. The CPU time of every bench is measured in the README. The 256-cycle ``conv`` run is still about 54 CPU minutes, above the 20 minutes that the plan allowed.
      - CPU table in the README
    * - The inaccuracy rows had no fixed code-to-temperature equation, so a model that decodes each corner with its own curve would hide a slope error (0.32 C at 25 C for VBE 20 mV high).
      - serious
-     - Not built yet. The model must take one code-to-temperature equation from the typical corner and one trim term, documented for the user, and apply both unchanged at every corner and mismatch sample.
-     - ``inaccuracy_high`` and ``inaccuracy_low`` (pending)
+     - The model reads every corner and sample with one quadratic equation of mu', fitted once to the balance of the typical corner without mismatch (``bostra/equation.json``, given in the datasheet), plus one trim term.
+     - ``inaccuracy_high`` and ``inaccuracy_low`` (``model`` bench, 20 samples at each corner)
    * - The supply-shift row left out the charge injected by the top switches, which can use the whole 0.065 fC budget if the dummy side splits it differently.
      - serious
-     - Not built yet. The model must take Q0 and Q1 as the charge delivered to Cint by a transient of the core, array, ``bostra_sc`` and OTA at 1.1 V and 1.3 V.
-     - ``supply_shift`` (pending)
+     - The model takes Q0 and Q1 as the charge that a transient of the bias, core, extracted array, ``bostra_sc``, OTA and clock generator moves into Cint at 1.1 V and 1.3 V, and its balance between the two supplies is the figure.
+     - ``supply_shift`` (``model`` bench at every locked corner) and the planted fault ``bias_mirror_short``
    * - The trim used an unquantized balance that repeated noiseless conversions cannot produce, about 0.05 C off on the mean.
      - moderate
-     - Not built yet. The model must compute the trim from simulated codes at 37 C, with the estimated noise and the number of conversions that the user is told to average.
-     - ``inaccuracy_high`` and ``inaccuracy_low`` (pending)
+     - The trim is 37 C minus the mean reading of 8 simulated conversions at 37 C with the estimated noise, as the datasheet tells the user.
+     - ``inaccuracy_high`` and ``inaccuracy_low`` (``model`` bench, 20 samples at each corner)
 
 Review of the first circuit
 ---------------------------
@@ -89,3 +89,34 @@ The first landed circuit was read as a netlist and run again in CI, and these ca
      - moderate
      - ``comparator`` and ``clkgen`` benches with their own rows. The first runs found the strobe window opening before phase 1 and the slave latch of the comparator taking a stale state, both now mended.
      - rows ``comparator_*`` and ``clkgen_*`` at every locked corner and at the crossings
+
+Review of the model, the agreement bench and the logic
+------------------------------------------------------
+
+These cases came up while the model, its agreement bench and the rest of the logic were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The operating point of the integrator has a second solution with the bias off (VCM near 0.75 V), which ngspice's transient fallback returned, so the model's charges and noise came from a dead circuit.
+     - serious
+     - Each charge transient starts from a supply ramp and settles for 1 ms, the noise solves start Newton from the settled circuit, and every model deck fails a run whose bias sits outside its range.
+     - ``model`` bench at every corner and sample; the failures note on the model
+   * - A model that sweeps the core alone misses what the array's switches do to the lines in each cycle.
+     - moderate
+     - The model subtracts the line terms of each measured transfer with the lines that the transfer saw, and keeps the rest as a charge of each bit value.
+     - ``model_agreement`` (``agree`` bench at every locked corner)
+   * - The agreement figure compares two codes of 128 cycles, so one code step is 0.0079 of mu', and a model that missed by two codes would fail.
+     - moderate
+     - The model runs the same schedule bit for bit (``bostra/schedule.py``, the reference of the logic bench too), with the comparator offset and the chop, from blocks simulated at the same corner.
+     - ``model_agreement``
+   * - The supply shift at ff_hot read 0.12 C, above the 0.1 C of the specification, because the dummy top plate carried less wiring than the extracted TOP.
+     - moderate
+     - The dummy top plate carries the 79 fF that extraction finds on TOP.
+     - ``supply_shift`` at ff_hot
+

@@ -203,3 +203,32 @@ PH1E and PH2E reached 10% of VDDA only 0.2 to 0.4 ns before PH1B and PH2B had mo
 The first offset figure of the comparator bench came from a dc sweep after the transient. In mismatch sample 2 at tt that operating point found ``bostra_bias`` in its zero-current state (ICMP at 1.0 V, VCM at 38 mV) and read -5.3 mV, while the transient of the same sample decided +1 mV and -1 mV correctly. The offset is now taken in the transient from two slow input ramps in a phase 2, as the mean of the rising and the falling crossing of the second stage output. Any bench that takes figures from a fresh operating point must check that the bias has started, as ``bias_loop`` does.
 
 A breakpoint of that ramp placed at the instant of a CLK edge stopped the transient at tt with "timestep too small" on node clk. The ramp now starts 2 us after the edge.
+
+Error-and-noise model
+---------------------
+
+The model's first deck took the unit capacitances and the noise from an operating point of the integrator with the clock generator, and ran the charge transients from it. That operating point failed gmin and source stepping and came from ngspice's transient fallback, which returned a second solution with VCM at 0.75 V and the VCM follower off. The top switches then barely conducted, both top plates floated, and the noise across them read 1.3 mV with a spectrum falling as 1/f, the signature of a floating node. In the same run the 1.3 V transient started with the summing nodes at 0.04 V and read a balance of 0.654 against 0.566 at 1.1 V, and a mismatch sample at ff_hot stopped with "Transient op failed". Each charge transient now starts the circuit from a supply ramp and lets it settle for 1 ms in phase 1 with the reset closed before the first transfer, and the model fails a run whose integrator is not at zero at the end of the reset. The noise solves run in a deck of their own, without the clock generator, with the phases held by static lines and Newton started with VCM at 0.4 V. Every model deck writes out the VCM of its solves and fails when a bias sits outside 0.3 to 0.55 V. With the right operating point the noise across the top plates is 0.13 mV.
+
+ngspice 45 refuses noise analysis under ``.options klu``, so the model decks use the default solver.
+
+The core lines were first swept over temperature inside each DEM state, fourteen dc sweeps in all. Every sweep started with a fresh operating point, and the sweeps cost 41 s of CPU at five temperatures. One nested sweep over state and temperature, with the state set by behavioural sources, took 22 s, most of it in gmin stepping at each change of state. Three temperatures and a quadratic fit now serve, because VBE and delta-VBE are smooth in temperature, and the core deck takes about 20 s.
+
+The first charge transient took its two charges from cycle 0 (bit 0) and cycle 1 (bit 1). In cycle 1 LINE_L sat 26 uV above its value in cycles 0 and 2 at ff_hot, and 37 uV at ss_cold 1.3 V, because the array's off switches leak into the 0.6 Mohm diode node in a pattern that follows the bit value. The charges now come from cycles 1 and 2, and the model subtracts the line terms of each transfer with the lines that the transfer itself saw.
+
+The supply shift of the balance read 0.109 C at ff_hot with cycles 0 and 1, and 0.125 C with cycles 1 and 2, against the 0.1 C of the specification, while tt read 0.023 C and ss_cold 0.061 C. Both transfers lost about 100 uV on Cint from 1.1 V to 1.3 V, whatever the bit value. A run at reltol 1e-5 read the same balances to 4e-5, so it is no numerical effect. The four top-plate switches at the minimum width of 0.15 um changed the shift by less than 2%, so the charge of those switches is not its cause. The line voltages explain about 0.075 C (delta-VBE falls by 20 to 26 uV and VBE rises by 33 to 40 uV from 1.1 V to 1.3 V in the transient, against 5 uV and 15 uV at dc). The rest came from the common-mode charge of the summing nodes. The dummy top plate carried a 60 fF wire estimate, while the extracted TOP carries 58 fF to the bottom plates and 21 fF to VSSA, so with 79 fF on DTOP the two sides are equal and the shift at ff_hot is 0.099 C (the charge deck of the ff_hot corner, outside signoff).
+
+Logic bench
+-----------
+
+On its first run the testbench reported 16 failures, with every output unknown in the first two steps while rst_n was low. rst_n was declared with an initial value of 0, which makes no event, so ``negedge rst_n`` never fired and the asynchronous reset acted only at the first clock edge. The testbench and the reset test now leave every input unknown at time 0 and drive rst_n low in their first step, and that change from unknown to 0 is a falling edge, as a held reset is in silicon.
+
+The reset test passed its loop counter to ``$urandom(seed)``, which Icarus overwrites, so the loop ended early. It now takes its random bits from ``$random`` with a seed variable of its own, and all 117 checks run.
+
+Flow
+----
+
+OpenROAD stopped with signal 11 in ``sta::max_fanout_violation_count`` when no check report had run in the session. The flow script now writes ``report_check_types -violators`` to a file first, which also keeps the report of each corner.
+
+The antenna report of the detailed router is empty when the design is clean, and the first script failed on it. The antenna count is now read from the last "Found N net violations" line of the routing log, and the script fails when that line is missing.
+
+The platform's KLayout deck (the flow's own ``make drc``) leaves 15 global density markers on the bare 197 um block (Activ, GatPoly and Metal1 to TopMetal2), and 11 with the flow's metal fill, because Activ and GatPoly density cannot be filled at block level. Density is met by the chip's fill, and these markers are not counted in the flow's violations.

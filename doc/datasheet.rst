@@ -1,0 +1,244 @@
+Bostra temperature sensor
+=========================
+
+Bostra is an on-die temperature sensor for IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per conversion of 256 cycles of an 8 kHz clock (32 ms). After one trim at 37 C a reading is within 0.8 C over that range, at every process corner and over mismatch (model, 3 sigma). The sensor works from 0 to 70 C and clips its code to 0 or 255 outside 25 to 45 C.
+
+Two diode-connected npn13G2 groups are biased at a current ratio of 1 to 6 and give VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10), so that the fraction of ones of a conversion is
+
+    mu' = Q0 / (Q0 - Q1) = 15 mu - 9,    mu = 18 dVBE / (VBE + 18 dVBE)
+
+with Q0 = Cu (108 dVBE - 9 VBE) for a bit 0 and Q1 = Cu (90 dVBE - 10 VBE) for a bit 1. Block-based data weighted averaging rotates the array columns for each bit value, dynamic element matching rotates the seven unit current sources and swaps the two transistors, and the integrator OTA is chopped at the middle of each conversion.
+
+Block diagram
+-------------
+
+::
+
+            VBP VBPC                      PH1B PH2 PH2B  D[23:0] V[23:0]
+ bostra_bias ------> bostra_core  LINE_L ----> bostra_array (120 x cap_cmim) --TOP--+
+   |   |  VCM        7 unit sources LINE_H ----> 12 columns, 24 blocks               |
+   |   |   \\         10 + 10 npn13G2                                                 v
+   |   |    \\        crossbar (SWAP)            bostra_sc: top switches, 120-unit dummy,
+   |   |     \\                                  Cint pair, reset (RST and PH1), choppers
+   |   IOTA   +-------------------------------> |  SUMP SUMN <-> INP INN   OUTP OUTN <-> VOP VON
+   |          bostra_ota (Miller, CMFB to VCM) <+                                   |
+   ICMP --------------------------------------> bostra_comparator (two stages, latch) ---------> BIT
+                                                                                   ^ STROBE
+ CLK --> bostra_clkgen --> PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD                 |
+                                                                    CLKD, BIT --> bostra_ctrl
+                                         D, V, SEL, SWAP, RST, CHOP, CODE, DONE <--
+
+The analog macro is ``bostra_top``. The control logic ``bostra_ctrl`` is one synthesisable SystemVerilog module that runs on VDDD and is clocked by CLKD.
+
+Pins
+----
+
+.. list-table:: bostra_top
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - analog
+     - 1.1 to 1.3 V
+   * - VSSA
+     - supply
+     - analog
+     - ground, and the emitter node of the core
+   * - CLK
+     - input
+     - VDDA
+     - 8 kHz clock, 50% duty cycle, phase 1 while low and phase 2 while high
+   * - EN
+     - input
+     - VDDA
+     - high enables the bias, low turns off the bias and every current that it feeds
+   * - SEL0..SEL6
+     - input
+     - VDDA
+     - from ``bostra_ctrl``; high steers unit source i to transistor A, low to B
+   * - SWAP
+     - input
+     - VDDA
+     - from ``bostra_ctrl``; high makes B the low-current transistor of the sensing crossbar
+   * - RST
+     - input
+     - VDDA
+     - int_rst from ``bostra_ctrl``; shorts both integrating capacitors while PH1 is also high
+   * - CHOP
+     - input
+     - VDDA
+     - from ``bostra_ctrl``; swaps the inputs and outputs of the OTA
+   * - D0..D23, V0..V23
+     - input
+     - VDDA
+     - block modes from ``bostra_ctrl``: D high puts the block on LINE_H in phase 2, V high on LINE_Z, neither keeps it on LINE_L. Index 0 to 11 are the 9-unit blocks A of columns 0 to 11, 12 to 23 the 1-unit blocks B.
+   * - BIT
+     - output
+     - VDDA
+     - comparator decision, to ``bostra_ctrl``; changes once a cycle, early in phase 1
+   * - CLKD
+     - output
+     - VDDA
+     - logic clock, CLK delayed by 1 to 5 us
+
+.. list-table:: bostra_ctrl
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - CLKD from ``bostra_top``
+   * - rst_n
+     - input
+     - asynchronous reset, active low; also clears code
+   * - en
+     - input
+     - low holds the logic in reset; a rise starts the 16-cycle wait
+   * - len[1:0]
+     - input
+     - conversion length: 0 (and 3) for 256 cycles, 1 for 128, 2 for 16; sampled at cycle 0
+   * - bit_in
+     - input
+     - BIT from ``bostra_top``
+   * - d[23:0], v[23:0]
+     - output
+     - block modes, to D0..D23 and V0..V23
+   * - sel[6:0], swap
+     - output
+     - unit source steering and transistor swap, to SEL0..SEL6 and SWAP
+   * - int_rst
+     - output
+     - to RST; high through the wait and cycle 0
+   * - chop
+     - output
+     - to CHOP; rises at cycle len/2
+   * - code[7:0]
+     - output
+     - count of ones of the last complete conversion, 0 to len - 1; held until the next conversion completes or rst_n falls
+   * - done
+     - output
+     - one-cycle pulse that rises with the falling edge of CLKD in cycle len - 1, when code is loaded
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDDA and VDDD
+     - 1.1
+     - 1.2
+     - 1.3
+     - V
+   * - Die temperature, specified accuracy
+     - 25
+     -
+     - 45
+     - C
+   * - Die temperature, operation and recovery (code clipped outside 25 to 45 C)
+     - 0
+     -
+     - 70
+     - C
+   * - CLK frequency
+     -
+     - 8
+     -
+     - kHz
+   * - CLK duty cycle
+     -
+     - 50
+     -
+     - %
+
+Reading the temperature
+-----------------------
+
+A conversion of len cycles returns CODE, and the sensor's balance is read as
+
+    mu' = (CODE - 0.5) / (len - 1)
+
+The die temperature follows from one equation, the same at every corner and for every part:
+
+    T = a0 + a1 mu' + a2 mu'^2 + T_trim
+
+EQUATION_TABLE
+
+The coefficients were fitted once to the model's balance at the typical corner without mismatch, from 25 to 45 C (``python3 -m bostra.model fit``, the run is named in ``bostra/equation.json``).
+
+Trim
+~~~~
+
+Each part is trimmed once at a known die temperature of 37 C:
+
+1. Hold the die at 37 C and run 8 conversions of 256 cycles.
+2. Turn each code into a temperature with the equation above and T_trim = 0.
+3. Store T_trim = 37 C minus the mean of the 8 readings.
+
+A reading after the trim is one conversion of 256 cycles. The noise of one conversion is small against its quantization (one code is about 0.17 C), and averaging several readings is not needed to meet the accuracy below. The trim averages 8 conversions, so that the noise of the trim itself stays well under one code.
+
+Conversion timing
+-----------------
+
+A conversion runs len cycles of CLK (32 ms for 256 cycles at 8 kHz). After rst_n or en rises, ``bostra_ctrl`` holds int_rst for 16 cycles (2 ms) while the bias starts, and then runs conversions back to back. In cycle 0 of each conversion the integrator is reset and the bit is forced to 0. done pulses for one cycle at the falling edge of CLKD in the last cycle, when code is loaded, so the first done comes 16 + len cycles after en rises and the next one len cycles later. code holds until the next conversion completes or rst_n falls, so a reading survives a low en.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after CLK falls
+     - Event
+   * - 0
+     - TOP leaves the summing node and phase 2 ends, then STROBE fires the comparator
+   * - one gap, 52 to 89 ns
+     - phase 1: every bottom plate to LINE_L, TOP to VCM
+   * - t_d, 2.3 to 3.8 us (CLKD falls)
+     - the logic takes BIT and sets the block modes, steering, swap and chop of this cycle
+   * - 62.5 us (CLK rises)
+     - TOP leaves VCM, phase 1 ends, and one gap later phase 2 moves the charge into Cint
+   * - 62.5 us + t_d (CLKD rises)
+     - int_rst falls in cycle 0
+
+Electrical characteristics
+--------------------------
+
+VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slow MOS, wcs passives and bipolars, 1.1 V, 0 C) and ff_hot (fast MOS, bcs passives and bipolars, 1.3 V, 70 C). The source column says whether a figure comes from the model, the transistor schematic with the drawn and extracted array, or the extracted array alone, and the run column names the run that made it.
+
+CHARACTERISTICS_TABLE
+
+Curves
+------
+
+.. figure:: model_error.png
+
+   Error of the trimmed reading against temperature at each corner, mean and 3-sigma band over mismatch (model).
+
+.. figure:: code_temperature.png
+
+   Code of a 256-cycle conversion against temperature, model and transistor points.
+
+.. figure:: ota_loop_gain.png
+
+   Differential loop gain of the OTA in the reset, phase 1 and phase 2 configurations (transistors).
+
+.. figure:: bias_startup.png
+
+   Unit current of the bias from a 100 us supply ramp (transistors).
+
+.. figure:: bostra_array_layout.png
+
+   Layout of the capacitor array and its block switches.
+
+The curves are drawn by ``make curves`` from the run folders of ``signoff run signoff/bostra.toml``, and the layout by ``make layout-png``.

@@ -71,7 +71,7 @@ Two commands set up everything on a fresh machine with the tools of this workpla
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour and a half of CPU (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make logic` runs the logic bench and reset test, and `make curves` draws the datasheet curves from the run folders of `signoff run`. `make linearity` runs the model from 0 to 70 C at every corner and writes `doc/linearity.rst`, a record too long for CI. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour and a half of CPU (see below).
 
 ## Pins
 
@@ -159,8 +159,26 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
 | ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
+| model (command) | inaccuracy_high, inaccuracy_low and their stretch rows, supply_shift | `python3 -m bostra.model bench`: the block decks of the model at the corner and sample, then 21 conversions of the bit-true loop from 25 to 45 C after a trim at 37 C |
+| agree (command) | model_agreement | `python3 -m bostra.agree`: a 128-cycle whole-circuit conversion at 37 C (`benches/agree.sp` with `benches/harness.inc`), then the model's own block decks and its prediction of the same conversion |
+| logic (command) | logic_bench, logic_reset | `python3 -m bostra.logic`: the self-checking testbench and the reset test of `bostra_ctrl` in Icarus Verilog, against vectors that `bostra/schedule.py` writes |
+| flow (command) | flow_violations, flow_setup_slack, flow_hold_slack | `flow/run.sh`: the stock OpenROAD flow on `bostra_ctrl` for the ihp-sg13g2 platform, timed after routing at the slow and fast corners |
 
 The whole-circuit decks start both supplies from zero with a 10 us ramp and raise EN at 20 us, so no CLK edge and no start-up falls inside the ramp, and the enable source holds the step under 0.25 us for the first 60 us. The clock is an explicit PWL source (`benches/stimulus.inc`, written by `benches/stimulus.py`), because ngspice's PULSE source misplaces a breakpoint at some edges, and it carries a point every 5 ns for 0.2 us after each edge, so that the step stays short while the clock generator's gap ramp fires the chain of phase edges; the enable source does the same through its edge, where the bias turns on. Without those points a step of 6 to 40 ns across that chain failed in Newton, and no retry recovered. The decks share one options line in `benches/harness.inc`: gear integration at reltol 1e-3 with the KLU solver, the default chgtol, so that the step control sees the small logic nodes, and the trtol of 1 that ngspice sets once XSPICE devices are present; each caps the step at 1 us, so that no step crosses a whole ramp of the clock generator. The block benches bias every OTA from its own `bostra_bias`, as in the circuit, and every bench on `signoff/bostra.toml` simulates the extracted array. How these settings were found, and the reference run that checks them, are in the failures note on whole-circuit numerics (`doc/failures.rst`).
+
+### Model
+
+`bostra/model.py` predicts full conversions from block simulations at the corner and mismatch sample that signoff sets. Its decks (`bostra/blocks.py`) include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they run the same schematic cells and the same extracted array as every other bench, and one netlist carries one set of mismatch draws:
+
+| deck | what it gives the model |
+|---|---|
+| core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature; the comparator's offset from a dc sweep of its own copy with the master latch open |
+| charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0), at the corner supply and, in the nominal run, at 1.1 and 1.3 V; the capacitance of every array unit and of Cint as drawn for the sample |
+| noise | `.noise` of the two top plates in phase 1 and of the summing nodes in phase 2, from the conversion rate (30 Hz) to 1 GHz, with Newton started from the settled circuit |
+
+Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dVBE - gV VBE + r(bit) + (1 - 2 chop) o`. gD and gV are the D and V block capacitances of the cycle over Cint, the lines are those of the cycle's DEM state at the temperature, r(bit) is what the transient moved beyond those terms (top-switch charge, finite gain, the lines' own disturbance), and o is the charge of the OTA offset at the summing nodes, which the chopper reverses. The bit-true loop (`bostra/schedule.py`, the reference of the logic bench too) runs the schedule of `bostra_ctrl`, and the comparator gives bit 1 while the integrator lies above its offset. The noise is an estimate: the two integrated noise voltages times the top-plate capacitance over Cint give a Gaussian charge that is added in every cycle with a fixed seed for each sample.
+
+A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. T_trim is 37 C minus the mean reading of 8 conversions at 37 C with noise, and the error is that of one conversion at each degree from 25 to 45 C. supply_shift is the change of the balance mu' of the measured charges between 1.1 and 1.3 V at 37 C, times the slope of the equation. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
 
 ### CPU time
 
@@ -179,7 +197,10 @@ The whole-circuit benches are the long ones. The circuit has about 750 MOS, whos
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual of the IP, with the pins, the code-to-temperature equation and trim, the timing, the electrical characteristics and the curves.
 - `doc/design_review.rst`: the review table of the plan, with the fix and the covering bench of each case.
+- `doc/linearity.rst`: the model's code and trimmed error from 0 to 70 C at every corner, generated by `make linearity`.
+- `doc/*.png`: the datasheet curves, drawn by `make curves` (`bostra/curves.py`) and `make layout-png` from the runs' own output.
 - `doc/failures.rst`: each design failure met, with its cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the four crossings of the specification's ranges, generated by `make crossings`.
 - `doc/bostra_array_layout.png`: the drawn array, rendered by `make layout-png`.
