@@ -175,7 +175,21 @@ The die temperature follows from one equation, the same at every corner and for 
 
     T = a0 + a1 mu' + a2 mu'^2 + T_trim
 
-EQUATION_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Coefficient
+     - Value
+     - Unit
+   * - a0
+     - 14.4806
+     - C
+   * - a1
+     - 40.4807
+     - C
+   * - a2
+     - 1.26844
+     - C
 
 The coefficients were fitted once to the model's balance at the typical corner without mismatch, from 25 to 45 C (``python3 -m bostra.model fit``, the run is named in ``bostra/equation.json``).
 
@@ -188,7 +202,7 @@ Each part is trimmed once at a known die temperature of 37 C:
 2. Turn each code into a temperature with the equation above and T_trim = 0.
 3. Store T_trim = 37 C minus the mean of the 8 readings.
 
-A reading after the trim is one conversion of 256 cycles. The noise of one conversion is small against its quantization (one code is about 0.17 C), and averaging several readings is not needed to meet the accuracy below. The trim averages 8 conversions, so that the noise of the trim itself stays well under one code.
+A reading after the trim is one conversion of 256 cycles, and the accuracy below holds for single readings. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), so the trim averages 8 conversions to keep its own noise near 0.03 C. For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
 
 Conversion timing
 -----------------
@@ -216,7 +230,172 @@ Electrical characteristics
 
 VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slow MOS, wcs passives and bipolars, 1.1 V, 0 C) and ff_hot (fast MOS, bcs passives and bipolars, 1.3 V, 70 C). The source column says whether a figure comes from the model, the transistor schematic with the drawn and extracted array, or the extracted array alone, and the run column names the run that made it.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 6 11 11
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Error of a reading, 25 to 45 C, after the trim
+     - one conversion at each degree; nominal corners / 3 mismatch samples at each corner
+     - -0.185 / -0.244
+     - 
+     - 0.136 / 0.256
+     - C
+     - model
+     - model run A
+   * - Error limit, 3 sigma over 20 mismatch samples
+     - every corner
+     - -0.8
+     - 
+     - 0.8
+     - C
+     - model
+     - the inaccuracy rows
+   * - Trim term T_trim
+     - corners and mismatch samples
+     - -0.52
+     - -0.03
+     - 0.73
+     - C
+     - model
+     - model run A
+   * - Shift of the reading with supply, 1.1 to 1.3 V
+     - 37 C
+     - 
+     - 0.019 (tt)
+     - 0.099 (ff_hot)
+     - C
+     - model
+     - model run A
+   * - Resolution, one code
+     - 256 cycles, 37 C
+     - 
+     - 0.164
+     - 
+     - C
+     - model
+     - equation slope
+   * - Noise of one conversion
+     - 256 cycles, 37 C, tt (estimate)
+     - 
+     - 0.49
+     - 
+     - code rms
+     - model
+     - model run A, tt
+   * - Code of one conversion against its sampled lines
+     - 256 cycles, 37 C, tt
+     - 
+     - 0.11
+     - 
+     - LSB
+     - schematic, extracted array
+     - CI run on 4ac068f
+   * - mu' of a 128-cycle conversion, transistors against model
+     - 37 C
+     - 
+     - 0
+     - 0.01 (limit)
+     - 
+     - schematic, extracted array, model
+     - agree runs
+   * - Conversion time
+     - 256 cycles, 8 kHz
+     - 
+     - 32
+     - 
+     - ms
+     - 
+     - 
+   * - Start-up wait before the first cycle 0
+     - after rst_n or en rises
+     - 
+     - 2
+     - 
+     - ms
+     - logic
+     - 
+   * - Analog supply power
+     - converting, tt, 1.2 V, 27 C
+     - 
+     - 1.18
+     - 3 (limit)
+     - uW
+     - schematic, extracted array
+     - CI run on 4ac068f
+   * - Bias start-up to 1% of final current
+     - 100 us supply ramp
+     - 0.079
+     - 
+     - 0.100
+     - ms
+     - schematic
+     - CI run on 4ac068f
+   * - VBE and delta-VBE of the core
+     - tt, 37 C
+     - 
+     - 504.71, 49.10
+     - 
+     - mV
+     - schematic
+     - CI run on 4ac068f
+   * - OTA dc gain
+     - integrator load
+     - 81.7
+     - 
+     - 83.6
+     - dB
+     - schematic
+     - CI run on 4ac068f
+   * - OTA and CMFB phase margin, worst integrator phase
+     - 
+     - 76.3
+     - 
+     - 83.6
+     - deg
+     - schematic
+     - CI run on 4ac068f
+   * - Alpha error of the array, over a BDWA cycle
+     - 10 mismatch samples at each corner
+     - 
+     - 
+     - 0.050
+     - %
+     - extracted array
+     - CI run on 4ac068f
+   * - Non-overlap gap of the phases
+     - 
+     - 52.2
+     - 
+     - 89.0
+     - ns
+     - schematic
+     - CI run on 4ac068f
+   * - Logic clock delay t_d
+     - CLKD after CLK
+     - 2.31
+     - 
+     - 3.77
+     - us
+     - schematic
+     - CI run on 4ac068f
+   * - Drawn area of the array and its switches
+     - 
+     - 
+     - 322.9 x 96.0
+     - 
+     - um
+     - layout
+     - make layout
+
+Model run A is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3`` on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are ``signoff sim signoff/bostra.toml agree`` at each corner (the README names their commits). The signoff run of CI repeats every row with 20 model samples at each corner.
 
 Curves
 ------
