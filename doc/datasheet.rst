@@ -420,4 +420,4 @@ Curves
 
    Layout of the capacitor array and its block switches.
 
-The curves are drawn by ``make curves`` from the run folders of ``signoff run signoff/bostra.toml``, and the layout by ``make layout-png``.
+The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. The committed model curves come from model run A (three samples at each corner, so the 3-sigma band rests on few samples), the agree runs and the 256-cycle conversion of the CI run on 4ac068f, and the loop gain and start-up curves from ``signoff sim signoff/bostra.toml ota_loop`` and ``startup`` at the three corners with the decks of c4b3634.

@@ -186,6 +186,12 @@ Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dV
 
 A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. T_trim is 37 C minus the mean reading of 8 conversions at 37 C with noise, and the error is that of one conversion at each degree from 25 to 45 C. supply_shift is the change of the balance mu' of the measured charges between 1.1 and 1.3 V at 37 C, times the slope of the equation. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
 
+### Logic bench and flow
+
+`bostra/schedule.py` is the bit-true reference of the conversion schedule of `bostra_ctrl`, and the model runs its conversions with it. The `logic` bench (`make logic`, or `signoff sim signoff/bostra.toml logic --corner tt`) has it write vectors into the run folder, then runs `benches/logic/bostra_ctrl_tb.sv` in Icarus Verilog. The testbench drives clk and the other inputs in separate steps and compares d, v, sel, swap, int_rst, chop, code and done after every step, three times a cycle, and prints each mismatch and `failures = N`. The vectors cover the three lengths back to back, len sampled at cycle 0 only, bit streams of every density (all zeros and all ones among them), random streams from a fixed seed, en falling in cycle 0, between two edges and mid-conversion, and rst_n falling mid-conversion. A vector file that is missing, truncated or fails its checksum stops the bench. The reset test (`benches/logic/bostra_ctrl_reset_tb.sv`) asserts rst_n with every other input unknown, first with the clock stopped and then running, runs the wait and two conversions, and prints `unknown_outputs = N`, the number of outputs that held an unknown bit at any check.
+
+`flow/run.sh` runs the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform on `rtl/bostra_ctrl.sv` through `finish`, into `build/flow` or the bench's own folder, and commits nothing of its output. It reads the RTL through the slang front end of Yosys and repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The clock tree uses clusters of at most 8 sinks and a buffer every 100 um, the routing tracks lie on a 0.48 by 0.42 um grid on Metal1 to Metal5 with a global routing layer adjustment of 0.3, and filler cells without decaps are placed before detailed routing. The constraints (`flow/constraint.sdc`) clock port clk with the 125 us period of CLKD and derate early paths by 0.95 and late paths by 1.05. bit_in arrives 0.8 to 4 us before the falling edge that samples it, the other inputs and the outputs get 20% of the period, and each output drives 10 fF. After routing the script times the routed design once at each corner with its extracted parasitics, and prints `violations` (detailed routing markers, antenna nets, and slew, capacitance and fanout violations at both corners), `setup_slack_ns` and `hold_slack_ns`. The flow's own `make lvs` is not used, because it fails as installed, and the platform's KLayout density markers are not counted (see the failures note on the flow).
+
 ### CPU time
 
 Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 4ac068f, with eight runs at once on the eight cores and, for the first half hour, four lower-priority crossing runs beside them, so they are close to CPU time but above it. The plan's budget is the CPU time it allowed for each run.
