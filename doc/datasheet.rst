@@ -1,7 +1,7 @@
 Bostra temperature sensor
 =========================
 
-Bostra is an on-die temperature sensor for IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per conversion of 256 cycles of an 8 kHz clock (32 ms). After one trim at 37 C a reading is within 0.8 C over that range, at every process corner and over mismatch (model, 3 sigma). The sensor works from 0 to 70 C and clips its code to 0 or 255 outside 25 to 45 C.
+Bostra is an on-die temperature sensor for IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per conversion of 256 cycles of an 8 kHz clock (32 ms). After one trim at 37 C a reading is within 0.8 C over that range, at every process corner and over mismatch (model, 3 sigma). The sensor works from 0 to 70 C. Its code covers about 15 to 56 C and clips to 0 or 255 beyond (model, ``doc/linearity.rst``).
 
 Two diode-connected npn13G2 groups are biased at a current ratio of 1 to 6 and give VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10), so that the fraction of ones of a conversion is
 
@@ -148,7 +148,7 @@ Operating conditions
      -
      - 45
      - C
-   * - Die temperature, operation and recovery (code clipped outside 25 to 45 C)
+   * - Die temperature, operation and recovery (code clipped below about 15 C and above about 56 C)
      - 0
      -
      - 70
