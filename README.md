@@ -186,6 +186,17 @@ Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dV
 
 A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. T_trim is 37 C minus the mean reading of 8 conversions at 37 C with noise, and the error is that of one conversion at each degree from 25 to 45 C. supply_shift is the change of the balance mu' of the measured charges between 1.1 and 1.3 V at 37 C, times the slope of the equation. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
 
+### Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail a row that passes without it.
+
+| fault | slip | row it fails | seen |
+|---|---|---|---|
+| strobe_from_wrong_phase | STROBE window gated by PH1 instead of PH1B in `bostra_clkgen` | clkgen_strobe_in_phase1 | CI run on 4ac068f |
+| layout_straps_swapped | two bottom-plate straps of the array drawn onto the neighbouring block | LVS of `signoff/array.toml` | CI run on 4ac068f |
+| restart_pointer_wrong_bit | after cycle 0 the logic restarts the bit 1 pointer instead of the bit 0 one | logic_bench (51,822 failures) | `signoff run signoff/bostra.toml --only faults` on 0658b6e |
+| bias_mirror_short | the mirror loads of the bias amplifier drawn short and wide, so the amplifier's offset follows VDDA | supply_shift (0.201 C at ff_hot, against 0.099 C without it) | `signoff sim signoff/bostra.toml model --corner ff_hot` on d19c7cc with the patch applied |
+
 ### Logic bench and flow
 
 `bostra/schedule.py` is the bit-true reference of the conversion schedule of `bostra_ctrl`, and the model runs its conversions with it. The `logic` bench (`make logic`, or `signoff sim signoff/bostra.toml logic --corner tt`) has it write vectors into the run folder, then runs `benches/logic/bostra_ctrl_tb.sv` in Icarus Verilog. The testbench drives clk and the other inputs in separate steps and compares d, v, sel, swap, int_rst, chop, code and done after every step, three times a cycle, and prints each mismatch and `failures = N`. The vectors cover the three lengths back to back, len sampled at cycle 0 only, bit streams of every density (all zeros and all ones among them), random streams from a fixed seed, en falling in cycle 0, between two edges and mid-conversion, and rst_n falling mid-conversion. A vector file that is missing, truncated or fails its checksum stops the bench. The reset test (`benches/logic/bostra_ctrl_reset_tb.sv`) asserts rst_n with every other input unknown, first with the clock stopped and then running, runs the wait and two conversions, and prints `unknown_outputs = N`, the number of outputs that held an unknown bit at any check.
