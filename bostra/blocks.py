@@ -32,6 +32,11 @@ RAMP_US = 10.0
 # points through the phase edges and the logic clock delay, where the whole-circuit decks need 1 us
 MAX_STEP_US = 10.0
 NOISE_SETTLE_US = 500.0
+# core deck: bias start-up and VCM settle, a window for each DEM state, and the comparator ramps
+CORE_SETTLE_US = 300.0
+STATE_US = 5.0
+COMPARATOR_RAMP_US = 200.0
+COMPARATOR_SPAN_V = 0.02
 SETTLED_STATE_V = 1e-3
 # VCM of a started bias lies at 0.36 to 0.47 V over every corner and 0 to 70 C
 VCM_RANGE = (0.3, 0.55)
@@ -140,8 +145,25 @@ def logic_source(name, levels):
     return f"V{name} {name}_src 0 {pwl(points)}\nR{name} {name}_src {name} 2k"
 
 
+def core_temperatures(temperatures):
+    first, last, step = temperatures
+    count = int(round((last - first) / step)) + 1
+    return [first + index * step for index in range(count)]
+
+
 def core_deck(header, netlist, temperatures):
-    """Bias and core over every DEM state and temperature, and the comparator with a bias of its own."""
+    """Bias and core through every DEM state at each temperature, and the comparator with a bias of its own.
+
+    Each temperature is one transient from a supply ramp. The DEM state steps every STATE_US after the
+    bias has settled, and the comparator input ramps up and down slowly with its master latch open.
+    """
+    state_points = [(0.0, 0)]
+    for state in range(1, 2 * SOURCES):
+        change = CORE_SETTLE_US + state * STATE_US
+        state_points += [(change, state - 1), (change + 0.01, state)]
+    ramp = [(0.0, -COMPARATOR_SPAN_V), (CORE_SETTLE_US, -COMPARATOR_SPAN_V),
+            (CORE_SETTLE_US + COMPARATOR_RAMP_US, COMPARATOR_SPAN_V),
+            (CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, -COMPARATOR_SPAN_V)]
     lines = [
         "model core: core lines over DEM state and temperature, and the comparator offset",
         f".include {header}",
@@ -149,57 +171,81 @@ def core_deck(header, netlist, temperatures):
         ".options method=gear reltol=1e-4",
         "",
         "* supply, enable and bias",
-        "Vdda vdda 0 {vdd}",
+        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
         "Ren vdda en 100k",
         "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
         "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
-        "* DEM state as a node voltage, so that one nested sweep covers every state",
-        "* states 0 to 6 put source k alone on transistor A, states 7 to 13 are the same sources with swap",
-        "Vstate state 0 0",
+        "* DEM state as a node voltage: states 0 to 6 put source k alone on transistor A, 7 to 13 are the",
+        "* same sources with swap",
+        "Vstate state 0 pwl(" + " ".join(f"{time:.2f}u {value}" for time, value in state_points) + ")",
     ]
     for index in range(SOURCES):
-        lines.append(f"Bsel{index} sel{index} 0 V={{vdd}}*(v(state) > 6.5 ? (abs(v(state) - 7 - {index}) < 0.5 ? 0 : 1)"
+        lines.append(f"Bsel{index} sel{index} 0 V=v(vdda)*(v(state) > 6.5 ? (abs(v(state) - 7 - {index}) < 0.5 ? 0 : 1)"
                      f" : (abs(v(state) - {index}) < 0.5 ? 1 : 0))")
     lines += [
-        "Bswap swap 0 V={vdd}*(v(state) > 6.5 ? 1 : 0)",
+        "Bswap swap 0 V=v(vdda)*(v(state) > 6.5 ? 1 : 0)",
         "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
         "",
-        "* comparator with its own bias, inputs about its vcm",
+        "* comparator with its own bias, strobe held open, inputs about its vcm",
         "Xbias2 vdda 0 en vbp2 vbpc2 vcm2 iota2 icmp2 bostra_bias",
         "XMota2 iota2 iota2 vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "Vdiff diff 0 0",
+        "Vdiff diff 0 pwl(" + " ".join(f"{time:.2f}u {value}" for time, value in ramp) + ")",
         "Bcmp_p cmp_p 0 V=v(vcm2) + v(diff)/2",
         "Bcmp_n cmp_n 0 V=v(vcm2) - v(diff)/2",
         "Xcmp vdda 0 cmp_p cmp_n vdda icmp2 cmp_bit bostra_comparator",
         "",
-        "* each bias has a zero-current state, and an op can find it, so Newton starts VCM where the bias",
-        "* holds it; the VCM of each solve is written out and checked",
-        ".nodeset v(vcm)=0.4 v(vcm2)=0.4",
-        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "",
-        "* comparator offset, where its gain stages cross mid-supply with the master latch open",
-        "dc vdiff -20m 20m 0.05m",
-        "let second = v(xcmp.second) - v(vdda)/2",
-        "meas dc comparator_offset when second=0 cross=1",
-        "meas dc comparator_vcm find v(vcm2) at=0",
-        "echo \"comparator_offset = $&comparator_offset\" > comparator.txt",
-        "echo \"comparator_vcm = $&comparator_vcm\" >> comparator.txt",
-        "destroy all",
-        "",
-        "* core lines",
-        f"dc temp {temperatures[0]} {temperatures[1]} {temperatures[2]} vstate 0 {2 * SOURCES - 1} 1",
-        "wrdata core.txt v(state) v(line_l) v(line_h) v(vcm)",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
     ]
+    end = CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US
+    for index, temperature in enumerate(core_temperatures(temperatures)):
+        lines += [
+            f"option temp={temperature}",
+            "save v(state) v(line_l) v(line_h) v(vcm) v(vcm2) v(diff) v(vdda) v(xcmp.second)",
+            f"tran 0.1u {end:.1f}u 0 1u",
+            f"wrdata core_{index}.txt v(state) v(line_l) v(line_h) v(vcm) v(vcm2) v(diff) v(vdda) v(xcmp.second)",
+            "destroy all",
+        ]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def core_lines(path):
+    """Lines at the end of each DEM state's window, and the comparator offset from the two ramps."""
+    columns = read_columns(path)
+    for name in ("v(vcm)", "v(vcm2)"):
+        settled = sample_at(columns, CORE_SETTLE_US - 0.5, name)
+        if not VCM_RANGE[0] < settled < VCM_RANGE[1]:
+            raise SimulationError(f"{path}: a bias is off ({name} {settled:.3f} V)")
+    states = []
+    for state in range(2 * SOURCES):
+        time = CORE_SETTLE_US + (state + 1) * STATE_US - 0.1
+        if abs(sample_at(columns, time, "v(state)") - state) > 1e-6:
+            raise SimulationError(f"{path}: state {state} is out of place")
+        low = sample_at(columns, time, "v(line_l)")
+        states.append((low, sample_at(columns, time, "v(line_h)") - low))
+    crossings = []
+    for start, end, rising in ((CORE_SETTLE_US, CORE_SETTLE_US + COMPARATOR_RAMP_US, True),
+                               (CORE_SETTLE_US + COMPARATOR_RAMP_US, CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, False)):
+        times = columns["time"]
+        found = None
+        for index in range(1, len(times)):
+            if not start * 1e-6 <= times[index - 1] < end * 1e-6:
+                continue
+            before = columns["v(xcmp.second)"][index - 1] - columns["v(vdda)"][index - 1] / 2
+            after = columns["v(xcmp.second)"][index] - columns["v(vdda)"][index] / 2
+            if before * after < 0 or after == 0:
+                fraction = before / (before - after)
+                diff = columns["v(diff)"]
+                found = diff[index - 1] + fraction * (diff[index] - diff[index - 1])
+                break
+        if found is None:
+            raise SimulationError(f"{path}: the comparator never crossed on the {'rising' if rising else 'falling'} ramp")
+        crossings.append(found)
+    return states, sum(crossings) / 2
 
 
 def integrator(lines_before_sc=()):
@@ -514,27 +560,14 @@ def read(folder, wiring, supply, supplies, temperatures):
     scalars.update(read_scalars(os.path.join(folder, "noise.txt"), ("noise_vcm", "noise_phase1", "noise_phase2")))
     if not VCM_RANGE[0] < scalars["noise_vcm"] < VCM_RANGE[1]:
         raise SimulationError(f"the bias of the noise solves is off (VCM {scalars['noise_vcm']:.3f} V)")
-    comparator = read_scalars(os.path.join(folder, "comparator.txt"), ("comparator_offset", "comparator_vcm"))
-    if not VCM_RANGE[0] < comparator["comparator_vcm"] < VCM_RANGE[1]:
-        raise SimulationError(f"the comparator's bias is off (VCM {comparator['comparator_vcm']:.3f} V)")
-
-    # the nested sweep runs temperature inside DEM state
-    first, last, step = temperatures
-    count = int(round((last - first) / step)) + 1
-    columns = read_columns(os.path.join(folder, "core.txt"))
-    if len(columns["v(line_l)"]) != count * len(states()):
-        raise SimulationError(f"core.txt has {len(columns['v(line_l)'])} points, not {count} temperatures of {len(states())} states")
+    temperatures = core_temperatures(temperatures)
+    sweeps = [core_lines(os.path.join(folder, f"core_{index}.txt")) for index in range(len(temperatures))]
+    middle = min(range(len(temperatures)), key=lambda index: abs(temperatures[index] - TRANSIENT_TEMP))
     core = {}
     for index, (source, swap) in enumerate(states()):
-        chosen = slice(index * count, (index + 1) * count)
-        state = columns["v(state)"][chosen]
-        if any(abs(value - index) > 1e-6 for value in state):
-            raise SimulationError(f"core.txt: state {index} is out of order")
-        if not all(VCM_RANGE[0] < value < VCM_RANGE[1] for value in columns["v(vcm)"][chosen]):
-            raise SimulationError(f"core.txt: the bias is off in state {index}")
-        low = columns["v(line_l)"][chosen]
-        high = columns["v(line_h)"][chosen]
-        core[f"{source} {swap}"] = {"vbe": low, "delta_vbe": [h - l for h, l in zip(high, low)]}
+        low = [sweep[0][index][0] for sweep in sweeps]
+        delta = [sweep[0][index][1] for sweep in sweeps]
+        core[f"{source} {swap}"] = {"vbe": low, "delta_vbe": delta}
 
     charge = {}
     for level in supplies:
@@ -542,10 +575,10 @@ def read(folder, wiring, supply, supplies, temperatures):
 
     return {
         "supply": supply,
-        "temperatures": [first + index * step for index in range(count)],
+        "temperatures": temperatures,
         "block_capacitance": [value + extra for value, extra in zip(capacitance, wiring)],
         "cint": scalars["cint"],
-        "comparator_offset": comparator["comparator_offset"],
+        "comparator_offset": sweeps[middle][1],
         "noise_phase1": scalars["noise_phase1"],
         "noise_phase2": scalars["noise_phase2"],
         "core": core,
