@@ -52,7 +52,7 @@ The transistor rows below come from one run of `.ci/run` on a clean clone of com
 | inaccuracy_high (model, nominal; worst of 3 samples) | within 0.8 C (3 sigma over 20 samples) | 0.118; 0.244 | 0.136; 0.191 | 0.123; 0.256 | model |
 | inaccuracy_low (model, nominal; worst of 3 samples) | within 0.8 C (3 sigma over 20 samples) | -0.185; -0.154 | -0.171; -0.204 | -0.185; -0.244 | model |
 | supply_shift (model) | at most 0.1 C | 0.019 | 0.008 | 0.099 | model |
-| model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | AGREE_SS | AGREE_FF | agree |
+| model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | 0 (68 and 68) | 0 (68 and 68) | agree |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 797.7 ns, 0.116 ns | | | flow |
 
@@ -60,7 +60,7 @@ The whole-circuit decks ran with the settings described under Verification. Ever
 
 The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
-The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3` on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`) under the equation of `bostra/equation.json`, which that run's nominal tt folder gave. The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
+The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3` on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`) under the equation of `bostra/equation.json`, which that run's nominal tt folder gave. The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints.
 
@@ -178,7 +178,7 @@ The whole-circuit decks start both supplies from zero with a 10 us ramp and rais
 
 | deck | what it gives the model |
 |---|---|
-| core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature; the comparator's offset from a dc sweep of its own copy with the master latch open |
+| core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature, from one transient at each temperature that starts from the supply ramp and steps through the states; the comparator's offset from a slow rising and falling input ramp of its own copy with the master latch open |
 | charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0), at the corner supply and, in the nominal run, at 1.1 and 1.3 V; the capacitance of every array unit and of Cint as drawn for the sample |
 | noise | `.noise` of the two top plates in phase 1 and of the summing nodes in phase 2, from the conversion rate (30 Hz) to 1 GHz, with Newton started from the settled circuit |
 
