@@ -152,20 +152,17 @@ def core_temperatures(temperatures):
 
 
 def core_deck(header, netlist, temperatures):
-    """Bias and core through every DEM state at each temperature, and the comparator with a bias of its own.
+    """Bias and core through every DEM state at each temperature.
 
-    Each temperature is one transient from a supply ramp. The DEM state steps every STATE_US after the
-    bias has settled, and the comparator input ramps up and down slowly with its master latch open.
+    Each temperature is one transient from a supply ramp, and the DEM state steps every STATE_US after
+    the bias has settled.
     """
     state_points = [(0.0, 0)]
     for state in range(1, 2 * SOURCES):
         change = CORE_SETTLE_US + state * STATE_US
         state_points += [(change, state - 1), (change + 0.01, state)]
-    ramp = [(0.0, -COMPARATOR_SPAN_V), (CORE_SETTLE_US, -COMPARATOR_SPAN_V),
-            (CORE_SETTLE_US + COMPARATOR_RAMP_US, COMPARATOR_SPAN_V),
-            (CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, -COMPARATOR_SPAN_V)]
     lines = [
-        "model core: core lines over DEM state and temperature, and the comparator offset",
+        "model core: core lines over DEM state and temperature",
         f".include {header}",
         f".include {netlist}",
         ".options method=gear reltol=1e-4",
@@ -188,38 +185,71 @@ def core_deck(header, netlist, temperatures):
         "Bswap swap 0 V=v(vdda)*(v(state) > 6.5 ? 1 : 0)",
         "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
         "",
-        "* comparator with its own bias, strobe held open, inputs about its vcm",
-        "Xbias2 vdda 0 en vbp2 vbpc2 vcm2 iota2 icmp2 bostra_bias",
-        "XMota2 iota2 iota2 vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "Vdiff diff 0 pwl(" + " ".join(f"{time:.2f}u {value}" for time, value in ramp) + ")",
-        "Bcmp_p cmp_p 0 V=v(vcm2) + v(diff)/2",
-        "Bcmp_n cmp_n 0 V=v(vcm2) - v(diff)/2",
-        "Xcmp vdda 0 cmp_p cmp_n vdda icmp2 cmp_bit bostra_comparator",
-        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    end = CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US
+    end = CORE_SETTLE_US + 2 * SOURCES * STATE_US
     for index, temperature in enumerate(core_temperatures(temperatures)):
         lines += [
             f"option temp={temperature}",
-            "save v(state) v(line_l) v(line_h) v(vcm) v(vcm2) v(diff) v(vdda) v(xcmp.second)",
+            "save v(state) v(line_l) v(line_h) v(vcm)",
             f"tran 0.1u {end:.1f}u 0 1u",
-            f"wrdata core_{index}.txt v(state) v(line_l) v(line_h) v(vcm) v(vcm2) v(diff) v(vdda) v(xcmp.second)",
+            f"wrdata core_{index}.txt v(state) v(line_l) v(line_h) v(vcm)",
             "destroy all",
         ]
     lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def comparator_deck(header, netlist):
+    """The comparator with its own bias at 37 C, its input ramped slowly up and down with the master latch open.
+
+    The step is capped at 0.1 us, as in the comparator bench, because a larger step across the
+    regeneration of its gain stages stopped the run on two mismatch samples.
+    """
+    ramp = [(0.0, -COMPARATOR_SPAN_V), (CORE_SETTLE_US, -COMPARATOR_SPAN_V),
+            (CORE_SETTLE_US + COMPARATOR_RAMP_US, COMPARATOR_SPAN_V),
+            (CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, -COMPARATOR_SPAN_V)]
+    end = CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US
+    return "\n".join([
+        "model comparator: offset of the comparator",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        "",
+        "* supply, enable and the comparator's bias",
+        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
+        "Ren vdda en 100k",
+        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "",
+        "* strobe held open, inputs about vcm",
+        "Vdiff diff 0 pwl(" + " ".join(f"{time:.2f}u {value}" for time, value in ramp) + ")",
+        "Bcmp_p cmp_p 0 V=v(vcm) + v(diff)/2",
+        "Bcmp_n cmp_n 0 V=v(vcm) - v(diff)/2",
+        "Xcmp vdda 0 cmp_p cmp_n vdda icmp cmp_bit bostra_comparator",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option temp={TRANSIENT_TEMP}",
+        "save v(vcm) v(diff) v(vdda) v(xcmp.second)",
+        f"tran 0.1u {end:.1f}u 0 0.1u",
+        "wrdata comparator.txt v(vcm) v(diff) v(vdda) v(xcmp.second)",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def core_lines(path):
-    """Lines at the end of each DEM state's window, and the comparator offset from the two ramps."""
+    """Lines at the end of each DEM state's window."""
     columns = read_columns(path)
-    for name in ("v(vcm)", "v(vcm2)"):
-        settled = sample_at(columns, CORE_SETTLE_US - 0.5, name)
-        if not VCM_RANGE[0] < settled < VCM_RANGE[1]:
-            raise SimulationError(f"{path}: a bias is off ({name} {settled:.3f} V)")
+    settled = sample_at(columns, CORE_SETTLE_US - 0.5, "v(vcm)")
+    if not VCM_RANGE[0] < settled < VCM_RANGE[1]:
+        raise SimulationError(f"{path}: the bias is off (VCM {settled:.3f} V)")
     states = []
     for state in range(2 * SOURCES):
         time = CORE_SETTLE_US + (state + 1) * STATE_US - 0.1
@@ -227,10 +257,19 @@ def core_lines(path):
             raise SimulationError(f"{path}: state {state} is out of place")
         low = sample_at(columns, time, "v(line_l)")
         states.append((low, sample_at(columns, time, "v(line_h)") - low))
+    return states
+
+
+def comparator_offset(path):
+    """Mean input of the crossings of the second stage through mid-supply on the rising and falling ramps."""
+    columns = read_columns(path)
+    settled = sample_at(columns, CORE_SETTLE_US - 0.5, "v(vcm)")
+    if not VCM_RANGE[0] < settled < VCM_RANGE[1]:
+        raise SimulationError(f"{path}: the comparator's bias is off (VCM {settled:.3f} V)")
+    times = columns["time"]
     crossings = []
-    for start, end, rising in ((CORE_SETTLE_US, CORE_SETTLE_US + COMPARATOR_RAMP_US, True),
-                               (CORE_SETTLE_US + COMPARATOR_RAMP_US, CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, False)):
-        times = columns["time"]
+    for start, end, label in ((CORE_SETTLE_US, CORE_SETTLE_US + COMPARATOR_RAMP_US, "rising"),
+                              (CORE_SETTLE_US + COMPARATOR_RAMP_US, CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, "falling")):
         found = None
         for index in range(1, len(times)):
             if not start * 1e-6 <= times[index - 1] < end * 1e-6:
@@ -243,9 +282,9 @@ def core_lines(path):
                 found = diff[index - 1] + fraction * (diff[index] - diff[index - 1])
                 break
         if found is None:
-            raise SimulationError(f"{path}: the comparator never crossed on the {'rising' if rising else 'falling'} ramp")
+            raise SimulationError(f"{path}: the comparator never crossed on the {label} ramp")
         crossings.append(found)
-    return states, sum(crossings) / 2
+    return sum(crossings) / 2
 
 
 def integrator(lines_before_sc=()):
@@ -476,6 +515,7 @@ def simulate(folder, header, netlist, supply, supplies, temperatures):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     run(folder, "model_core", core_deck(header, netlist, temperatures))
+    run(folder, "model_comparator", comparator_deck(header, netlist))
     run(folder, "model_charge", charge_deck(header, netlist, supplies, units))
     run(folder, "model_settle", noise_deck(header, netlist))
     run(folder, "model_noise", noise_deck(header, netlist, settled_nodes(os.path.join(folder, "settled.txt"))))
@@ -562,11 +602,10 @@ def read(folder, wiring, supply, supplies, temperatures):
         raise SimulationError(f"the bias of the noise solves is off (VCM {scalars['noise_vcm']:.3f} V)")
     temperatures = core_temperatures(temperatures)
     sweeps = [core_lines(os.path.join(folder, f"core_{index}.txt")) for index in range(len(temperatures))]
-    middle = min(range(len(temperatures)), key=lambda index: abs(temperatures[index] - TRANSIENT_TEMP))
     core = {}
     for index, (source, swap) in enumerate(states()):
-        low = [sweep[0][index][0] for sweep in sweeps]
-        delta = [sweep[0][index][1] for sweep in sweeps]
+        low = [sweep[index][0] for sweep in sweeps]
+        delta = [sweep[index][1] for sweep in sweeps]
         core[f"{source} {swap}"] = {"vbe": low, "delta_vbe": delta}
 
     charge = {}
@@ -578,7 +617,7 @@ def read(folder, wiring, supply, supplies, temperatures):
         "temperatures": temperatures,
         "block_capacitance": [value + extra for value, extra in zip(capacitance, wiring)],
         "cint": scalars["cint"],
-        "comparator_offset": sweeps[middle][1],
+        "comparator_offset": comparator_offset(os.path.join(folder, "comparator.txt")),
         "noise_phase1": scalars["noise_phase1"],
         "noise_phase2": scalars["noise_phase2"],
         "core": core,

@@ -17,9 +17,9 @@ Block diagram
             VBP VBPC                      PH1B PH2 PH2B  D[23:0] V[23:0]
  bostra_bias ------> bostra_core  LINE_L ----> bostra_array (120 x cap_cmim) --TOP--+
    |   |  VCM        7 unit sources LINE_H ----> 12 columns, 24 blocks               |
-   |   |   \\         10 + 10 npn13G2                                                 v
-   |   |    \\        crossbar (SWAP)            bostra_sc: top switches, 120-unit dummy,
-   |   |     \\                                  Cint pair, reset (RST and PH1), choppers
+   |   |   \         10 + 10 npn13G2                                                 v
+   |   |    \        crossbar (SWAP)            bostra_sc: top switches, 120-unit dummy,
+   |   |     \                                  Cint pair, reset (RST and PH1), choppers
    |   IOTA   +-------------------------------> |  SUMP SUMN <-> INP INN   OUTP OUTN <-> VOP VON
    |          bostra_ota (Miller, CMFB to VCM) <+                                   |
    ICMP --------------------------------------> bostra_comparator (two stages, latch) ---------> BIT
