@@ -35,7 +35,6 @@ NOISE_SETTLE_US = 500.0
 # core deck: bias start-up and VCM settle, a window for each DEM state, and the comparator ramps
 CORE_SETTLE_US = 300.0
 STATE_US = 5.0
-COMPARATOR_RAMP_US = 200.0
 COMPARATOR_SPAN_V = 0.02
 SETTLED_STATE_V = 1e-3
 # VCM of a started bias lies at 0.36 to 0.47 V over every corner and 0 to 70 C
@@ -203,15 +202,12 @@ def core_deck(header, netlist, temperatures):
 
 
 def comparator_deck(header, netlist):
-    """The comparator with its own bias at 37 C, its input ramped slowly up and down with the master latch open.
+    """The comparator with its own bias, its input swept at dc with the master latch open.
 
-    The step is capped at 0.1 us, as in the comparator bench, because a larger step across the
-    regeneration of its gain stages stopped the run on two mismatch samples.
+    A slow input ramp in a transient stopped with "timestep too small" as the gain stages regenerated,
+    on three mismatch samples, so the offset is taken where the second stage crosses mid-supply in a
+    dc sweep, from an op that starts VCM where the bias holds it and is checked.
     """
-    ramp = [(0.0, -COMPARATOR_SPAN_V), (CORE_SETTLE_US, -COMPARATOR_SPAN_V),
-            (CORE_SETTLE_US + COMPARATOR_RAMP_US, COMPARATOR_SPAN_V),
-            (CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, -COMPARATOR_SPAN_V)]
-    end = CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US
     return "\n".join([
         "model comparator: offset of the comparator",
         f".include {header}",
@@ -219,24 +215,28 @@ def comparator_deck(header, netlist):
         ".options method=gear reltol=1e-4",
         "",
         "* supply, enable and the comparator's bias",
-        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
+        "Vdda vdda 0 {vdd}",
         "Ren vdda en 100k",
         "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
         "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
         "* strobe held open, inputs about vcm",
-        "Vdiff diff 0 pwl(" + " ".join(f"{time:.2f}u {value}" for time, value in ramp) + ")",
+        "Vdiff diff 0 0",
         "Bcmp_p cmp_p 0 V=v(vcm) + v(diff)/2",
         "Bcmp_n cmp_n 0 V=v(vcm) - v(diff)/2",
         "Xcmp vdda 0 cmp_p cmp_n vdda icmp cmp_bit bostra_comparator",
         "",
+        "* the bias has a zero-current state, and an op can find it",
+        ".nodeset v(vcm)=0.4",
+        "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"option temp={TRANSIENT_TEMP}",
-        "save v(vcm) v(diff) v(vdda) v(xcmp.second)",
-        f"tran 0.1u {end:.1f}u 0 0.1u",
-        "wrdata comparator.txt v(vcm) v(diff) v(vdda) v(xcmp.second)",
+        f"dc vdiff {-COMPARATOR_SPAN_V} {COMPARATOR_SPAN_V} 0.05m",
+        "let second = v(xcmp.second) - v(vdda)/2",
+        "meas dc comparator_offset when second=0 cross=1",
+        "meas dc comparator_vcm find v(vcm) at=0",
+        "echo \"comparator_offset = $&comparator_offset\" > comparator.txt",
+        "echo \"comparator_vcm = $&comparator_vcm\" >> comparator.txt",
         "rusage all",
         ".endc",
         ".end",
@@ -261,30 +261,10 @@ def core_lines(path):
 
 
 def comparator_offset(path):
-    """Mean input of the crossings of the second stage through mid-supply on the rising and falling ramps."""
-    columns = read_columns(path)
-    settled = sample_at(columns, CORE_SETTLE_US - 0.5, "v(vcm)")
-    if not VCM_RANGE[0] < settled < VCM_RANGE[1]:
-        raise SimulationError(f"{path}: the comparator's bias is off (VCM {settled:.3f} V)")
-    times = columns["time"]
-    crossings = []
-    for start, end, label in ((CORE_SETTLE_US, CORE_SETTLE_US + COMPARATOR_RAMP_US, "rising"),
-                              (CORE_SETTLE_US + COMPARATOR_RAMP_US, CORE_SETTLE_US + 2 * COMPARATOR_RAMP_US, "falling")):
-        found = None
-        for index in range(1, len(times)):
-            if not start * 1e-6 <= times[index - 1] < end * 1e-6:
-                continue
-            before = columns["v(xcmp.second)"][index - 1] - columns["v(vdda)"][index - 1] / 2
-            after = columns["v(xcmp.second)"][index] - columns["v(vdda)"][index] / 2
-            if before * after < 0 or after == 0:
-                fraction = before / (before - after)
-                diff = columns["v(diff)"]
-                found = diff[index - 1] + fraction * (diff[index] - diff[index - 1])
-                break
-        if found is None:
-            raise SimulationError(f"{path}: the comparator never crossed on the {label} ramp")
-        crossings.append(found)
-    return sum(crossings) / 2
+    scalars = read_scalars(path, ("comparator_offset", "comparator_vcm"))
+    if not VCM_RANGE[0] < scalars["comparator_vcm"] < VCM_RANGE[1]:
+        raise SimulationError(f"the comparator's bias is off (VCM {scalars['comparator_vcm']:.3f} V)")
+    return scalars["comparator_offset"]
 
 
 def integrator(lines_before_sc=()):

@@ -211,7 +211,7 @@ The model's first deck took the unit capacitances and the noise from an operatin
 
 ngspice 45 refuses noise analysis under ``.options klu``, so the model decks use the default solver.
 
-The core lines were first swept over temperature inside each DEM state, fourteen dc sweeps in all. Every sweep started with a fresh operating point, and the sweeps cost 41 s of CPU at five temperatures. One nested sweep over state and temperature, with the state set by behavioural sources, took 22 s, most of it in gmin stepping at each change of state. Three temperatures and a quadratic fit then served, because VBE and delta-VBE are smooth in temperature. Over 20 mismatch samples at each corner (``signoff sim signoff/bostra.toml model --samples 20`` on the commit that added the per-sample noise seeds) one sample at ff_hot stopped in that nested sweep, where Newton, gmin stepping, source stepping and the transient fallback all failed after a change of state, naming an npn13G2 of the bias. The core deck is now one transient at each temperature from the supply ramp, with the DEM state stepped every 5 us after 300 us, so that the switching is a physical transient rather than a jump between operating points. Its lines agree with the dc sweep to 1 uV at ff_hot, it ran through the sample that had stopped, and it takes about 30 s. The comparator offset is taken in the same transient, as the mean of the crossings of its second stage on a rising and a falling 40 mV ramp of 200 us each, because an operating point of its bias can also land on the zero-current state (see the comparator bench note above). In the CI run on 5ec3fef two of the twenty tt samples (15 and 20) stopped in that transient with "timestep too small", once at node MIR of the comparator as its gain stages regenerated on the rising ramp and once at an npn13G2 of the comparator's bias on the falling ramp, where the step had grown towards the 1 us cap. The comparator now has a deck of its own at 37 C with the 0.1 us step cap of the comparator bench, and the core deck holds the core alone. Both samples then ran through (core deck 12 to 15 s, comparator deck 11 to 12 s).
+The core lines were first swept over temperature inside each DEM state, fourteen dc sweeps in all. Every sweep started with a fresh operating point, and the sweeps cost 41 s of CPU at five temperatures. One nested sweep over state and temperature, with the state set by behavioural sources, took 22 s, most of it in gmin stepping at each change of state. Three temperatures and a quadratic fit then served, because VBE and delta-VBE are smooth in temperature. Over 20 mismatch samples at each corner (``signoff sim signoff/bostra.toml model --samples 20`` on the commit that added the per-sample noise seeds) one sample at ff_hot stopped in that nested sweep, where Newton, gmin stepping, source stepping and the transient fallback all failed after a change of state, naming an npn13G2 of the bias. The core deck is now one transient at each temperature from the supply ramp, with the DEM state stepped every 5 us after 300 us, so that the switching is a physical transient rather than a jump between operating points. Its lines agree with the dc sweep to 1 uV at ff_hot, it ran through the sample that had stopped, and it takes about 30 s. The comparator offset is taken in the same transient, as the mean of the crossings of its second stage on a rising and a falling 40 mV ramp of 200 us each, because an operating point of its bias can also land on the zero-current state (see the comparator bench note above). In the CI run on 5ec3fef two of the twenty tt samples (15 and 20) stopped in that transient with "timestep too small", once at node MIR of the comparator as its gain stages regenerated on the rising ramp and once at an npn13G2 of the comparator's bias on the falling ramp, where the step had grown towards the 1 us cap. The comparator was then given a transient deck of its own at 37 C with the 0.1 us step cap of the comparator bench, which ran both samples through but stopped on sample 3 at ss_cold, at the bias's enable node, as the gain stages regenerated. The offset is now taken from a dc sweep of the comparator's input in a deck with the comparator and its own bias only, from an op that starts VCM at 0.4 V and is checked, which is what the model used in its first 120 runs without a stop. It reads -10.86 mV on tt sample 15, where the ramp read -10.85 mV, and takes about 3 s. The core deck holds the bias and core alone.
 
 The first charge transient took its two charges from cycle 0 (bit 0) and cycle 1 (bit 1). In cycle 1 LINE_L sat 26 uV above its value in cycles 0 and 2 at ff_hot, and 37 uV at ss_cold 1.3 V, because the array's off switches leak into the 0.6 Mohm diode node in a pattern that follows the bit value. The charges now come from cycles 1 and 2, and the model subtracts the line terms of each transfer with the lines that the transfer itself saw.
 

@@ -179,7 +179,7 @@ The whole-circuit decks start both supplies from zero with a 10 us ramp and rais
 | deck | what it gives the model |
 |---|---|
 | core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature, from one transient at each temperature that starts from the supply ramp and steps through the states |
-| comparator | the comparator's offset at 37 C, from a slow rising and falling input ramp of a copy with its own bias and the master latch open, with the 0.1 us step cap of the comparator bench |
+| comparator | the comparator's offset at 37 C, where its second stage crosses mid-supply in a dc sweep of the input of a copy with its own bias and the master latch open |
 | charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0), at the corner supply and, in the nominal run, at 1.1 and 1.3 V; the capacitance of every array unit and of Cint as drawn for the sample |
 | noise | `.noise` of the two top plates in phase 1 and of the summing nodes in phase 2, from the conversion rate (30 Hz) to 1 GHz, with Newton started from the settled circuit |
 
