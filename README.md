@@ -29,7 +29,9 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-The transistor rows below come from one run of `.ci/run` on a clean clone of commit 4ac068f (2026-12-22, empty HOME), and the model, agreement, logic and flow rows from the runs named under the table. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The block rows read the same figures as in the CI run on 83b7cda.
+The last run of `.ci/run` was on a clean clone of 5ec3fef (2026-12-22, empty HOME, 102.8 minutes). It ended with SIGNOFF FAIL on `signoff/bostra.toml`: 25 of its 27 spec items and all three faults passed, and the inaccuracy rows had no value at tt, because two of the twenty tt samples of the model bench stopped in the model's core deck (the failures note on the model). `signoff/array.toml` ended OPEN on its listed row, and the project's tests passed. The model's comparator offset has since moved to a deck of its own (2bec51e), and `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e ran every sample through. The whole of `.ci/run` has not been run again on 2bec51e.
+
+Every row below except the model rows comes from the CI run on 5ec3fef, and reads the same as in the CI run on 4ac068f; the model rows come from the run on 2bec51e. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The block rows read the same figures as in the CI run on 83b7cda.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -49,8 +51,8 @@ The transistor rows below come from one run of `.ci/run` on a clean clone of com
 | clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.81 | 5.75 | clkgen |
 | clkgen_strobe_before_clkd (own row) | at least 0 us | 0.795 | 0.800 | 0.847 | clkgen |
 | clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.88, 2.79 | 3.77, 3.17 | 2.31, 2.69 | clkgen |
-| inaccuracy_high (model, nominal; worst of 3 samples) | within 0.8 C (3 sigma over 20 samples) | 0.118; 0.244 | 0.136; 0.191 | 0.123; 0.256 | model |
-| inaccuracy_low (model, nominal; worst of 3 samples) | within 0.8 C (3 sigma over 20 samples) | -0.185; -0.154 | -0.171; -0.204 | -0.185; -0.244 | model |
+| inaccuracy_high (model, mean + 3 sigma over 20 samples) | within 0.8 C | 0.345 | 0.354 | 0.359 | model |
+| inaccuracy_low (model, mean - 3 sigma over 20 samples) | within 0.8 C | -0.344 | -0.369 | -0.318 | model |
 | supply_shift (model) | at most 0.1 C | 0.019 | 0.008 | 0.099 | model |
 | model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | 0 (68 and 68) | 0 (68 and 68) | agree |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
@@ -60,7 +62,7 @@ The whole-circuit decks ran with the settings described under Verification. Ever
 
 The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
-The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3` on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`) under the equation of `bostra/equation.json`, which that run's nominal tt folder gave. The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
+The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e (the worst single samples read 0.291 C and -0.337 C; the stretch rows of 0.4 C are met too), and supply_shift reads the same in the CI run on 5ec3fef. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints.
 
@@ -217,7 +219,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 1.3 to 3.4 min with the drawn array |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
 | model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | about 4.5 min nominal (three charge transients), about 2 min a sample, with seven runs at once |
-| agree | 3 | 12 min (at most half of conv) | 45.3 min (2,715 CPU s at tt) |
+| agree | 3 | 12 min (at most half of conv) | 45.3 min (2,715 CPU s at tt); about 52 minutes in the CI run on 5ec3fef |
 | logic | 1 | 5 min | about 2 s |
 | flow | 1 | 5 min | 3.2 CPU min (2.4 min on 2 cores) |
 
