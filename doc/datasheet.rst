@@ -395,7 +395,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - layout
      - make layout
 
-Model run A is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3`` on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are ``signoff sim signoff/bostra.toml agree`` at each corner (the README names their commits). The signoff run of CI repeats every row with 20 model samples at each corner.
+Model run B is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20`` on 2bec51e. Model run A is the same with 3 samples on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are ``signoff sim signoff/bostra.toml agree`` at each corner (the README names their commits). The signoff run of CI repeats every row with 20 model samples at each corner.
 
 Curves
 ------
@@ -420,4 +420,4 @@ Curves
 
    Layout of the capacitor array and its block switches.
 
-The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. The committed model curves come from model run A (three samples at each corner, so the 3-sigma band rests on few samples), the agree runs and the 256-cycle conversion of the CI run on 4ac068f, and the loop gain and start-up curves from ``signoff sim signoff/bostra.toml ota_loop`` and ``startup`` at the three corners with the decks of c4b3634.
+The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. The committed model curves come from model run B (20 samples at each corner), the agree runs and the 256-cycle conversion of the CI run on 4ac068f, and the loop gain and start-up curves from ``signoff sim signoff/bostra.toml ota_loop`` and ``startup`` at the three corners with the decks of c4b3634.

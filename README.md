@@ -51,8 +51,8 @@ Every row below except the model rows comes from the CI run on 5ec3fef, and read
 | clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.81 | 5.75 | clkgen |
 | clkgen_strobe_before_clkd (own row) | at least 0 us | 0.795 | 0.800 | 0.847 | clkgen |
 | clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.88, 2.79 | 3.77, 3.17 | 2.31, 2.69 | clkgen |
-| inaccuracy_high (model, mean + 3 sigma over 20 samples) | within 0.8 C | 0.345 | 0.354 | 0.359 | model |
-| inaccuracy_low (model, mean - 3 sigma over 20 samples) | within 0.8 C | -0.344 | -0.369 | -0.318 | model |
+| inaccuracy_high (model, mean + 3 sigma over 20 samples) | within 0.8 C | 0.345 | 0.354 | 0.355 | model |
+| inaccuracy_low (model, mean - 3 sigma over 20 samples) | within 0.8 C | -0.344 | -0.369 | -0.313 | model |
 | supply_shift (model) | at most 0.1 C | 0.019 | 0.008 | 0.099 | model |
 | model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | 0 (68 and 68) | 0 (68 and 68) | agree |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
@@ -62,7 +62,7 @@ The whole-circuit decks ran with the settings described under Verification. Ever
 
 The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
-The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e (the worst single samples read 0.291 C and -0.337 C; the stretch rows of 0.4 C are met too), and supply_shift reads the same in the CI run on 5ec3fef. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
+The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e (the worst single samples read 0.291 C and -0.337 C, the trim term -0.83 to 1.35 C and the comparator offset -11.7 to 10.6 mV over the 60 samples; the stretch rows of 0.4 C are met too, and the run took 22.6 minutes on the eight cores, 8,230 CPU s for 63 runs), and supply_shift reads the same in the CI run on 5ec3fef. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints.
 
