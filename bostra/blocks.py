@@ -144,6 +144,26 @@ def logic_source(name, levels):
     return f"V{name} {name}_src 0 {pwl(points)}\nR{name} {name}_src {name} 2k"
 
 
+OTA_LOAD = "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+COMPARATOR_LOAD = "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+
+
+def deck_head(title, header, netlist, supply, loads, label="* supply, enable and bias"):
+    """Title, the corner and cells of signoff, options, and the supply with an enabled bias and its loads."""
+    return [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        "",
+        label,
+        supply,
+        "Ren vdda en 100k",
+        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        *loads,
+    ]
+
+
 def core_temperatures(temperatures):
     first, last, step = temperatures
     count = int(round((last - first) / step)) + 1
@@ -160,18 +180,9 @@ def core_deck(header, netlist, temperatures):
     for state in range(1, 2 * SOURCES):
         change = CORE_SETTLE_US + state * STATE_US
         state_points += [(change, state - 1), (change + 0.01, state)]
-    lines = [
-        "model core: core lines over DEM state and temperature",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supply, enable and bias",
-        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
-        "Ren vdda en 100k",
-        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
-        "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+    lines = deck_head("model core: core lines over DEM state and temperature", header, netlist,
+                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [OTA_LOAD, COMPARATOR_LOAD])
+    lines += [
         "",
         "* DEM state as a node voltage: states 0 to 6 put source k alone on transistor A, 7 to 13 are the",
         "* same sources with swap",
@@ -208,17 +219,8 @@ def comparator_deck(header, netlist):
     on three mismatch samples, so the offset is taken where the second stage crosses mid-supply in a
     dc sweep, from an op that starts VCM where the bias holds it and is checked.
     """
-    return "\n".join([
-        "model comparator: offset of the comparator",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supply, enable and the comparator's bias",
-        "Vdda vdda 0 {vdd}",
-        "Ren vdda en 100k",
-        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
-        "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+    return "\n".join(deck_head("model comparator: offset of the comparator", header, netlist, "Vdda vdda 0 {vdd}",
+                                [OTA_LOAD], "* supply, enable and the comparator's bias") + [
         "",
         "* strobe held open, inputs about vcm",
         "Vdiff diff 0 0",
@@ -267,14 +269,13 @@ def comparator_offset(path):
     return scalars["comparator_offset"]
 
 
-def integrator(lines_before_sc=()):
+def integrator():
     """Core, array, bostra_sc and OTA as wired in bostra_top."""
     return [
         "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
         "Xarray vdda 0 top line_l line_h 0 ph1b ph2 ph2b "
         + " ".join(f"d{block}" for block in range(BLOCKS)) + " "
         + " ".join(f"v{block}" for block in range(BLOCKS)) + " bostra_array",
-        *lines_before_sc,
         "Xsc vdda 0 top vcm sump sumn inp inn outp outn vop von ph1 ph1e ph2e rst chop bostra_sc",
         "Xota vdda 0 inp inn outp outn vcm iota bostra_ota",
         "xcl_p vop 0 cap_cmim w=5.7u l=5.7u",
@@ -283,20 +284,12 @@ def integrator(lines_before_sc=()):
 
 
 def charge_deck(header, netlist, supplies, units):
-    """The integrator from its supply ramp through two transfers, for the charge of each bit value."""
+    """The integrator from its supply ramp through the cycles of TRANSIENT_BITS, for the charge of each bit value."""
     cycles = transient_cycles()
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
-    lines = [
-        "model charge: unit capacitances and the charge of each bit value into cint",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supply, enable and bias",
-        f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})",
-        "Ren vdda en 100k",
-        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
-        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+    lines = deck_head("model charge: unit capacitances and the charge of each bit value into cint", header, netlist,
+                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD])
+    lines += [
         "",
         "* clock",
         f"Vclk clk_src 0 {pwl(clock_points())}",
@@ -360,17 +353,9 @@ def noise_deck(header, netlist, nodesets=None):
     cycle = Controller(16).cycle(0)
     levels = select_levels(cycle.source, cycle.swap)
     phase_one = {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph2": 0, "ph2b": 1, "ph2e": 0}
-    lines = [
-        "model noise: noise of the integrator in each phase, an estimate from .noise",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supply, enable and bias",
-        f"Vdda vdda 0 dc {{vdd}} pwl(0 0 {RAMP_US}u {{vdd}})",
-        "Ren vdda en 100k",
-        "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
-        "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+    lines = deck_head("model noise: noise of the integrator in each phase, an estimate from .noise", header, netlist,
+                      f"Vdda vdda 0 dc {{vdd}} pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD])
+    lines += [
         "",
         "* phase and logic lines of cycle 0, phase 1 with the reset open",
     ]
