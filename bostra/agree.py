@@ -64,7 +64,7 @@ def main():
         "line_dvbe_mv": transistors["dvbe_mv"],
         "model_vbe_mv": 1e3 * vbe,
         "model_dvbe_mv": 1e3 * delta,
-        "model_balance": model.Loop(block_parameters).balance(TEMPERATURE, LENGTH),
+        "model_balance": model.Loop(block_parameters).balance(TEMPERATURE),
     }
     with open(os.path.join(folder, "agree.json"), "w") as handle:
         json.dump({"code_transistor": transistors["code"], "code_model": code, "length": LENGTH,

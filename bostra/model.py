@@ -166,31 +166,21 @@ class Loop:
             bit = 1 if state > self.threshold else 0
         return controller.code, bits
 
-    def balance(self, temperature, length=LENGTH):
+    def balance(self, temperature):
         """mu' of the charges averaged over the BDWA rotation and every DEM state of each bit value.
 
-        The offset is left out, because the chop cancels it over every conversion.
+        The offset is left out, because the chop cancels it over every conversion, so the balance does
+        not depend on the conversion length.
         """
         steps = {0: [], 1: []}
         for bit in (0, 1):
-            controller = Controller(length)
+            controller = Controller(LENGTH)
             controller.cycle(0)
             for _ in range(blocks.COLUMNS * blocks.SOURCES * 2):
-                steps[bit].append(self.charge(controller_cycle(controller, bit), temperature))
+                steps[bit].append(self.charge(controller.cycle(bit), temperature))
         zero = np.mean(steps[0])
         one = np.mean(steps[1])
         return zero / (zero - one)
-
-
-def controller_cycle(controller, bit):
-    """A cycle of the given bit value; the controller is restarted before it would complete."""
-    if controller.index == controller.length - 1:
-        pointer, source, swap = controller.pointer[:], controller.source[:], controller.swap[:]
-        controller.__init__(controller.length, controller.sources)
-        controller.cycle(0)
-        controller.pointer, controller.source, controller.swap = pointer, source, swap
-    cycle = controller.cycle(bit)
-    return cycle
 
 
 class Equation:
