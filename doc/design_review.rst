@@ -119,4 +119,7 @@ These cases came up while the model, its agreement bench and the rest of the log
      - moderate
      - The dummy top plate carries the 79 fF that extraction finds on TOP.
      - ``supply_shift`` at ff_hot
-
+   * - The alpha_error row of ``signoff/array.toml`` could not be judged, because its bench took the integrator from ``bostra_sc``, ``bostra_ota`` and ``bostra_bias``, which are not drawn, while the configuration judges the drawn array alone.
+     - moderate
+     - ``array_alone`` solves the same phase 2 gains on ``bostra_array`` alone, with one integrating capacitor on TOP. The two gains share the capacitance on TOP, so their ratio is the ratio of the charges, as into the integrator: at tt without mismatch it reads 0.03419%, against 0.03410% from the array bench with the integrator.
+     - ``alpha_error`` of ``signoff/array.toml`` over 10 samples at each corner (``signoff sim signoff/array.toml array_alone``, worst 0.0519% at ss_cold), and ``alpha_error`` of ``signoff/bostra.toml`` with the integrator

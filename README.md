@@ -58,7 +58,7 @@ Every row below except the model rows comes from the CI run on 5ec3fef, and read
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 797.7 ns, 0.116 ns | | | flow |
 
-The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In `signoff/array.toml` the alpha_error row is listed in `signoff/pending`, because its bench needs `bostra_sc`, `bostra_ota` and `bostra_bias` as the integrator and those cells are not drawn yet, while the locked row of `signoff/bostra.toml` judges the same extracted array.
+The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In that CI run the alpha_error row of `signoff/array.toml` was still listed in `signoff/pending`, because its bench took the integrator from `bostra_sc`, `bostra_ota` and `bostra_bias`, which are not drawn. Its bench is now `array_alone`, the same phase 2 gains on the drawn array alone with one integrating capacitor on TOP: `signoff sim signoff/array.toml array_alone --corner tt,ss_cold,ff_hot --samples 10` reads at most 0.052% (ss_cold), and 0.03419% at tt without mismatch against 0.03410% from the array bench with the integrator.
 
 The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
@@ -70,7 +70,7 @@ The rows not yet met are listed in `signoff/pending`, which CI prints.
 
 The project needs the `signoff` command, which judges every row of the specification over the locked corners and mismatch. It is a tool of this workplace and is not part of the project. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-There are two configurations. `signoff/bostra.toml` (kind models) holds every locked row. It includes `signoff/bostra.limits.toml`, an unchanged copy of the locked limits, lists the seven leaf cells, and simulates `bostra_array` from its drawn layout. The whole-circuit decks include `spice/bostra_top.spice` themselves. `signoff/array.toml` (kind analog) holds the drawn array alone, with the kit's DRC deck, LVS, extraction and the alpha error of the extracted array at the three locked corners. `crossings/crossings.toml` adds the four crossings of the specification's ranges to `signoff/bostra.toml` for `make crossings`, outside CI.
+There are two configurations. `signoff/bostra.toml` (kind models) holds every locked row. It includes `signoff/bostra.limits.toml`, an unchanged copy of the locked limits, lists the seven leaf cells, and simulates `bostra_array` from its drawn layout. The whole-circuit decks include `spice/bostra_top.spice` themselves. `signoff/array.toml` (kind analog) holds the drawn array alone, with the kit's DRC deck, LVS, extraction and the alpha error of the extracted array at the three locked corners, from a bench (`array_alone`) that loads TOP with one integrating capacitor in place of the integrator, which is not drawn. `crossings/crossings.toml` adds the four crossings of the specification's ranges to `signoff/bostra.toml` for `make crossings`, outside CI.
 
 ## Use
 
