@@ -216,7 +216,8 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | clip | 3 | 3 min | 12.5 to 13.3 min |
 | power | 1 | 3 min | 12.8 min |
 | clkgen | 3 | none | 0.4 min |
-| array | 60 (30 on each configuration) | 1 min (3 min once drawn) | 1.3 to 3.4 min with the drawn array |
+| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.3 to 3.4 min of wall time in the CI run on 4ac068f |
+| array_alone | 30 | 3 min | about 11 s (10 CPU s at tt without mismatch, 482 CPU s for the 30 samples, `signoff sim` on 3e3ca6c) |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
 | model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | about 4.5 min nominal (three charge transients), about 2 min a sample, with seven runs at once |
 | agree | 3 | 12 min (at most half of conv) | 45.3 min (2,715 CPU s at tt); about 52 minutes in the CI run on 5ec3fef |
