@@ -30,7 +30,7 @@ def tool(name):
 
 def compile_bench(top, source, folder):
     image = folder / f"{top}.vvp"
-    command = [tool("iverilog"), "-g2012", "-s", top, "-o", str(image), str(source), str(RTL)]
+    command = [tool("iverilog"), "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(image), str(source), str(RTL)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
     if result.returncode != 0 or not image.is_file():
         raise LogicError(f"{top} does not compile:\n{result.stdout}{result.stderr}")

@@ -6,25 +6,7 @@ module bostra_ctrl_tb;
   localparam int FIELDS = 13;
 
   // inputs start unknown, so the first row gives rst_n a falling edge
-  logic clk;
-  logic rst_n;
-  logic en;
-  logic [1:0] len;
-  logic bit_in;
-
-  logic [23:0] d;
-  logic [23:0] v;
-  logic [6:0] sel;
-  logic swap;
-  logic int_rst;
-  logic chop;
-  logic [7:0] code;
-  logic done;
-
-  bostra_ctrl #(.P(6)) dut (
-    .clk, .rst_n, .en, .len, .bit_in,
-    .d, .v, .sel, .swap, .int_rst, .chop, .code, .done
-  );
+  `include "bostra_ctrl_dut.svh"
 
   string path;
   integer file;
