@@ -342,15 +342,21 @@ def rescale_code(code, length):
     return (CODE_LENGTH - 1) * balance + 0.5
 
 
-def agreement_points(runs):
-    folder = os.path.join(runs, "agree")
+def run_folders(runs, bench, missing):
+    """The run folders of one bench; none, with a note, when the bench has no folder."""
+    folder = os.path.join(runs, bench)
     if not os.path.isdir(folder):
-        note(f"no run folder {folder}, no agreement points")
+        note(f"no run folder {folder}, {missing}")
         return []
+    found = [run for run in sorted(glob.glob(os.path.join(folder, "*"))) if os.path.isdir(run)]
+    if not found:
+        raise CurveError(f"{folder}: no run folder inside")
+    return found
+
+
+def agreement_points(runs):
     points = []
-    for run in sorted(glob.glob(os.path.join(folder, "*"))):
-        if not os.path.isdir(run):
-            continue
+    for run in run_folders(runs, "agree", "no agreement points"):
         path = os.path.join(run, "agree.json")
         data = read_json(path, ["code_transistor", "code_model", "length"])
         try:
@@ -370,24 +376,12 @@ def agreement_points(runs):
             "model": rescale_code(model, length),
             "length": length,
         })
-    if not points:
-        raise CurveError(f"{folder}: no run folder inside")
     return points
 
 
 def conversion_points(runs):
-    folder = os.path.join(runs, "conv")
-    if not os.path.isdir(folder):
-        note(f"no run folder {folder}, no 256-cycle conversion point")
-        return []
-    points = []
-    for run in sorted(glob.glob(os.path.join(folder, "*"))):
-        if os.path.isdir(run):
-            points.append({"corner": corner_of(run), "temperature": run_temperature(run),
-                           "code": conversion_code(run)})
-    if not points:
-        raise CurveError(f"{folder}: no run folder inside")
-    return points
+    return [{"corner": corner_of(run), "temperature": run_temperature(run), "code": conversion_code(run)}
+            for run in run_folders(runs, "conv", "no 256-cycle conversion point")]
 
 
 def plot_code_temperature(runs, path):
