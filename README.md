@@ -219,7 +219,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.3 to 3.4 min of wall time in the CI run on 4ac068f |
 | array_alone | 30 | 3 min | about 11 s (10 CPU s at tt without mismatch, 482 CPU s for the 30 samples, `signoff sim` on 3e3ca6c) |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
-| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | about 4.5 min nominal (three charge transients), about 2 min a sample, with seven runs at once |
+| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 197 s nominal (three charge transients), 75 and 81 s a sample, in ngspice at tt (`signoff sim` on 2134278, one run at a time); about 4.5 and 2 min of wall time with seven runs at once |
 | agree | 3 | 12 min (at most half of conv) | 45.3 min (2,715 CPU s at tt); about 52 minutes in the CI run on 5ec3fef |
 | logic | 1 | 5 min | about 2 s |
 | flow | 1 | 5 min | 3.2 CPU min (2.4 min on 2 cores) |
