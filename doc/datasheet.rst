@@ -258,6 +258,14 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - C
      - model
      - the inaccuracy rows
+   * - Error, mean and 3 sigma over 20 mismatch samples
+     - worst corner (ss_cold low, ff_hot high)
+     - -0.369
+     - 
+     - 0.355
+     - C
+     - model
+     - CI run on 1adca57, model run B
    * - Trim term T_trim
      - corners and mismatch samples
      - -0.52
@@ -297,7 +305,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 
      - LSB
      - schematic, extracted array
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - mu' of a 128-cycle conversion, transistors against model
      - 37 C
      - 
@@ -329,7 +337,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 3 (limit)
      - uW
      - schematic, extracted array
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - Bias start-up to 1% of final current
      - 100 us supply ramp
      - 0.079
@@ -337,7 +345,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 0.100
      - ms
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - VBE and delta-VBE of the core
      - tt, 37 C
      - 
@@ -345,7 +353,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 
      - mV
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - OTA dc gain
      - integrator load
      - 81.7
@@ -353,7 +361,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 83.6
      - dB
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - OTA and CMFB phase margin, worst integrator phase
      - 
      - 76.3
@@ -361,7 +369,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 83.6
      - deg
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - Alpha error of the array, over a BDWA cycle
      - 10 mismatch samples at each corner
      - 
@@ -369,15 +377,23 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 0.050
      - %
      - extracted array
-     - CI run on 4ac068f
+     - CI run on 1adca57
+   * - Alpha error of the array alone, TOP on one integrating capacitor
+     - 10 mismatch samples at each corner
+     - 
+     - 
+     - 0.052
+     - %
+     - extracted array alone
+     - CI run on 1adca57
    * - Non-overlap gap of the phases
      - 
      - 52.2
      - 
-     - 89.0
+     - 89.1
      - ns
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - Logic clock delay t_d
      - CLKD after CLK
      - 2.31
@@ -385,7 +401,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 3.77
      - us
      - schematic
-     - CI run on 4ac068f
+     - CI run on 1adca57
    * - Drawn area of the array and its switches
      - 
      - 
@@ -395,7 +411,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - layout
      - make layout
 
-Model run B is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20`` on 2bec51e. Model run A is the same with 3 samples on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are ``signoff sim signoff/bostra.toml agree`` at each corner (the README names their commits). The signoff run of CI repeats every row with 20 model samples at each corner.
+Model run B is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20`` on 2bec51e. Model run A is the same with 3 samples on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are those of the CI run on 1adca57, which read as the earlier ``signoff sim signoff/bostra.toml agree`` runs that the committed code curve was drawn from. The signoff run of CI repeats every row with 20 model samples at each corner.
 
 Curves
 ------
@@ -420,4 +436,4 @@ Curves
 
    Layout of the capacitor array and its block switches.
 
-The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. The committed model curves come from model run B (20 samples at each corner), the agree runs and the 256-cycle conversion of the CI run on 4ac068f, and the loop gain and start-up curves from ``signoff sim signoff/bostra.toml ota_loop`` and ``startup`` at the three corners with the decks of c4b3634.
+The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. ``make curves`` with the run folders of the CI run on 1adca57 (``CURVE_RUNS`` set to its ``build/signoff/bostra/spec``) draws the four committed curves byte for byte: the model curves from its 20 samples at each corner, the code curve from its agree runs and its 256-cycle conversion, and the loop gain and start-up curves from its ``ota_loop`` and ``startup`` runs at the three corners.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the specification, the plan and the locked limits. A second set of cases was raised later against the same plan. Each row below is a failing case that held for the plan, the fix now in the design, and the bench or run that covers it. 
+The plan was reviewed before design work by reviewers who had no part in it and read only the specification, the plan and the locked limits. A second set of cases was raised later against the same plan. Each row below is a failing case that held for the plan, the fix now in the design, and the bench or run that covers it. Unless a row names another run, every bench, row and fault named under Covered by ran and passed in the CI run on 1adca57 (2026-12-23, a clean clone with an empty HOME, both configurations SIGNOFF PASS), and the README's CPU table comes from the same run. ``make offsets`` and ``make crossings`` run outside CI; their runs are named in the failures note on mismatch draws, OTA offset and block bias and in the Crossings document.
 
 .. list-table::
    :header-rows: 1

@@ -29,9 +29,9 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-The last run of `.ci/run` was on a clean clone of 5ec3fef (2026-12-22, empty HOME, 102.8 minutes). It ended with SIGNOFF FAIL on `signoff/bostra.toml`: 25 of its 27 spec items and all three faults passed, and the inaccuracy rows had no value at tt, because two of the twenty tt samples of the model bench stopped in the model's core deck (the failures note on the model). `signoff/array.toml` ended OPEN on its listed row, and the project's tests passed. The model's comparator offset has since moved to a deck of its own (2bec51e), and `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e ran every sample through. The whole of `.ci/run` has not been run again on 2bec51e.
+The last run of `.ci/run` was on a clean clone of 1adca57 (2026-12-23, empty HOME, 79.2 minutes). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 27 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 73 tests passed, and `signoff/pending` was printed with the four CPU-time items below it.
 
-Every row below except the model rows comes from the CI run on 5ec3fef, and reads the same as in the CI run on 4ac068f; the model rows come from the run on 2bec51e. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The block rows read the same figures as in the CI run on 83b7cda.
+Every row below comes from the CI run on 1adca57. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The model rows read the same as in `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -43,14 +43,15 @@ Every row below except the model rows comes from the CI run on 5ec3fef, and read
 | cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | ota_loop |
 | bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | bias_loop |
 | bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | startup |
-| alpha_error (worst of 10 mismatch samples, extracted array) | at most 0.1% | 0.043 | 0.050 | 0.026 | array |
+| alpha_error (worst of 10 mismatch samples, extracted array with the integrator) | at most 0.1% | 0.043 | 0.050 | 0.026 | array |
+| alpha_error of `signoff/array.toml` (worst of 10 mismatch samples, extracted array alone) | at most 0.1% | 0.046 | 0.052 | 0.030 | array_alone |
 | core_line_error (own row) | at most 10 uV | 0.054 | 0.164 | 0.229 | core |
 | comparator_decisions, comparator_bit_changes (own rows) | 0 wrong, at most 1 change | 0, 1 | 0, 1 | 0, 1 | comparator |
-| clkgen_gap (own row) | at least 20 ns | 64.4 | 89.0 | 52.2 | clkgen |
+| clkgen_gap (own row) | at least 20 ns | 64.4 | 89.1 | 52.2 | clkgen |
 | clkgen_early_lead (own row) | at least 0 ns | 4.10 | 4.76 | 3.88 | clkgen |
-| clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.81 | 5.75 | clkgen |
-| clkgen_strobe_before_clkd (own row) | at least 0 us | 0.795 | 0.800 | 0.847 | clkgen |
-| clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.88, 2.79 | 3.77, 3.17 | 2.31, 2.69 | clkgen |
+| clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.80 | 5.75 | clkgen |
+| clkgen_strobe_before_clkd (own row) | at least 0 us | 0.794 | 0.796 | 0.846 | clkgen |
+| clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.87, 2.79 | 3.77, 3.18 | 2.31, 2.69 | clkgen |
 | inaccuracy_high (model, mean + 3 sigma over 20 samples) | within 0.8 C | 0.345 | 0.354 | 0.355 | model |
 | inaccuracy_low (model, mean - 3 sigma over 20 samples) | within 0.8 C | -0.344 | -0.369 | -0.313 | model |
 | supply_shift (model) | at most 0.1 C | 0.019 | 0.008 | 0.099 | model |
@@ -58,11 +59,11 @@ Every row below except the model rows comes from the CI run on 5ec3fef, and read
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 797.7 ns, 0.116 ns | | | flow |
 
-The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. In that CI run the alpha_error row of `signoff/array.toml` was still listed in `signoff/pending`, because its bench took the integrator from `bostra_sc`, `bostra_ota` and `bostra_bias`, which are not drawn. Its bench is now `array_alone`, the same phase 2 gains on the drawn array alone with one integrating capacitor on TOP: `signoff sim signoff/array.toml array_alone --corner tt,ss_cold,ff_hot --samples 10` reads at most 0.052% (ss_cold), and 0.03419% at tt without mismatch against 0.03410% from the array bench with the integrator.
+The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. The alpha_error row of `signoff/array.toml` is judged by `array_alone`, the same phase 2 gains on the drawn array alone with one integrating capacitor on TOP, because the integrator's cells are not drawn: it reads at most 0.052% (ss_cold) in the CI run, and 0.03419% at tt without mismatch against 0.03410% from the array bench with the integrator (`signoff sim` on 3e3ca6c). Until 3e3ca6c that row used the array bench with the integrator, and stood in `signoff/pending` because those cells have no layout.
 
 The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
 
-The model rows come from `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e (the worst single samples read 0.291 C and -0.337 C, the trim term -0.83 to 1.35 C and the comparator offset -11.7 to 10.6 mV over the 60 samples; the stretch rows of 0.4 C are met too, and the run took 22.6 minutes on the eight cores, 8,230 CPU s for 63 runs), and supply_shift reads the same in the CI run on 5ec3fef. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. The agreement at tt comes from `signoff sim signoff/bostra.toml agree --corner tt` started on 419f1d5 (LINE_L 504.711 mV and delta-VBE 49.098 mV sampled in the transistor run, 504.714 mV and 49.095 mV in the model's core deck), and at ss_cold and ff_hot from the same bench started on 904ec9f (LINE_L 506.84 and 506.26 mV and delta-VBE 49.107 and 49.058 mV in the transistor runs, against 506.84 and 506.23 mV and 49.103 and 49.083 mV in the model's core deck); each took 48 minutes with other runs beside it. The logic figures come from `signoff sim signoff/bostra.toml logic --corner tt` on 0b27380 (26,413 steps compared), and the flow figures from `signoff sim signoff/bostra.toml flow --corner tt` on 6829349; the setup slack is large because the logic clock is 8 kHz.
+In the model rows of the CI run on 1adca57 the worst single samples read 0.291 C and -0.337 C, the trim term -0.83 to 1.35 C and the comparator offset -11.7 to 10.6 mV over the 60 samples, and the stretch rows of 0.4 C are met too; `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e read the same and took 22.6 minutes on the eight cores, 8,230 CPU s for 63 runs. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. In the agreement runs of the same CI run the transistor conversion sampled LINE_L at 504.711, 506.840 and 506.259 mV and delta-VBE at 49.098, 49.107 and 49.058 mV (tt, ss_cold, ff_hot), against 504.714, 506.843 and 506.233 mV and 49.095, 49.103 and 49.084 mV in the model's core deck; each run took about 38 minutes with other runs beside it. The logic bench compared 26,413 steps (`signoff sim signoff/bostra.toml logic --corner tt` on 0b27380), and the setup slack of the flow is large because the logic clock is 8 kHz.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints.
 
@@ -195,10 +196,10 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 | fault | slip | row it fails | seen |
 |---|---|---|---|
-| strobe_from_wrong_phase | STROBE window gated by PH1 instead of PH1B in `bostra_clkgen` | clkgen_strobe_in_phase1 | CI run on 4ac068f |
-| layout_straps_swapped | two bottom-plate straps of the array drawn onto the neighbouring block | LVS of `signoff/array.toml` | CI run on 4ac068f |
-| restart_pointer_wrong_bit | after cycle 0 the logic restarts the bit 1 pointer instead of the bit 0 one | logic_bench (51,822 failures) | `signoff run signoff/bostra.toml --only faults` on 0658b6e |
-| bias_mirror_short | the mirror loads of the bias amplifier drawn short and wide, so the amplifier's offset follows VDDA | supply_shift (0.201 C at ff_hot, against 0.099 C without it) | `signoff sim signoff/bostra.toml model --corner ff_hot` on d19c7cc with the patch applied |
+| strobe_from_wrong_phase | STROBE window gated by PH1 instead of PH1B in `bostra_clkgen` | clkgen_strobe_in_phase1 (-58,984 to -58,634 ns) | CI run on 1adca57 |
+| layout_straps_swapped | two bottom-plate straps of the array drawn onto the neighbouring block | LVS of `signoff/array.toml` (unit areas swapped between blocks A and B) | CI run on 1adca57 |
+| restart_pointer_wrong_bit | after cycle 0 the logic restarts the bit 1 pointer instead of the bit 0 one | logic_bench (51,822 failures) | CI run on 1adca57 |
+| bias_mirror_short | the mirror loads of the bias amplifier drawn short and wide, so the amplifier's offset follows VDDA | supply_shift (0.201 C at ff_hot, against 0.099 C without it) | CI run on 1adca57 |
 
 ### Logic bench and flow
 
@@ -208,23 +209,23 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 ### CPU time
 
-Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 4ac068f, with eight runs at once on the eight cores and, for the first half hour, four lower-priority crossing runs beside them, so they are close to CPU time but above it. The plan's budget is the CPU time it allowed for each run.
+Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 1adca57, from the first to the last file of its run folder, with six runs of `signoff/bostra.toml` at once on the eight cores and, for its first five minutes, two of `signoff/array.toml` beside them, so they are close to CPU time but above it. Figures marked CPU were measured one run at a time. The plan's budget is the CPU time it allowed for each run.
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | 86.9 min |
-| clip | 3 | 3 min | 12.5 to 13.3 min |
-| power | 1 | 3 min | 12.8 min |
-| clkgen | 3 | none | 0.4 min |
-| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.3 to 3.4 min of wall time in the CI run on 4ac068f |
-| array_alone | 30 | 3 min | about 11 s (10 CPU s at tt without mismatch, 482 CPU s for the 30 samples, `signoff sim` on 3e3ca6c) |
-| ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | under 1 min |
-| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 197 s nominal (three charge transients), 75 and 81 s a sample, in ngspice at tt (`signoff sim` on 2134278, one run at a time); about 4.5 and 2 min of wall time with seven runs at once |
-| agree | 3 | 12 min (at most half of conv) | 45.3 min (2,715 CPU s at tt); about 52 minutes in the CI run on 5ec3fef |
-| logic | 1 | 5 min | about 2 s |
-| flow | 1 | 5 min | 3.2 CPU min (2.4 min on 2 cores) |
+| conv | 1 | 20 min | 73.0 min (1,087,641 Newton iterations) |
+| clip | 3 | 3 min | 8.7 to 9.1 min |
+| power | 1 | 3 min | 8.7 min |
+| clkgen | 3 | none | 0.3 to 0.4 min |
+| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.2 to 2.2 min |
+| array_alone | 30 | 3 min | 10 to 22 s (10 CPU s at tt without mismatch, `signoff sim` on 3e3ca6c) |
+| ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | 0.6 min or less |
+| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 197 s nominal (three charge transients), 75 and 81 s a sample, in ngspice at tt (`signoff sim` on 2134278, one run at a time); 1.5 to 4.1 min |
+| agree | 3 | 12 min (at most half of conv) | 37.7 to 38.5 min, of which 36.3 to 37.0 min for the 128-cycle transistor conversion |
+| logic | 1 | 5 min | under 0.1 min |
+| flow | 1 | 5 min | 2.1 min (3.2 CPU min, 2.4 min of wall time on 2 cores, `signoff sim` on 6829349) |
 
-The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 4 to 5 ms a Newton iteration together, and a 16-cycle deck takes 137,000 to 146,000 iterations with the present settings, which keep the step short through every fast edge of the clock generator (the failures note on whole-circuit numerics). The four attempts on the conversion time are in that note. With them conv took 1,085,463 iterations and 86.9 minutes, above the 20 minutes of the plan, and CI took 87.6 minutes, against the 45 minutes aimed at; both stay in `signoff/pending`.
+The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 4 to 5 ms a Newton iteration together, and a 16-cycle deck takes 137,000 to 146,000 iterations with the present settings, which keep the step short through every fast edge of the clock generator (the failures note on whole-circuit numerics). The four attempts on the conversion time are in that note. With them conv took 1,087,641 iterations and 73.0 minutes in the CI run on 1adca57, above the 20 minutes of the plan, and CI took 79.2 minutes, against the 45 minutes aimed at; both stay in `signoff/pending`.
 
 ## Documents
 
