@@ -164,6 +164,7 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | bias_loop | bias_loop_phase_margin | amplifier loop of the PTAT reference (Blackman's relation at VBP) |
 | startup | bias_startup | bias from a 100 us supply ramp until the unit current stays within 1% |
 | array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
+| array_alone | alpha_error of `signoff/array.toml` | the drawn array and its switches alone, TOP on one integrating capacitor (`cap_cmim`, 0.8 pF) and 1 Gohm to 0.41 V; the same gains as `array`, whose ratio does not depend on the load that both share |
 | core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states |
 | comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
