@@ -74,11 +74,26 @@ Xarray vdda 0 vcm line_l line_h 0 ph1b ph2 ph2b d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d1
 XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* delta-vbe of a 1 to 6 current ratio at the run temperature
+Bdvbe_ideal dvbe_ideal 0 V=8.617333e-5*(temper + 273.15)*ln(6)
+
 .control
+* a zero-current solution reads every line at the transistor node, so each state must first show a
+* running bias: supply current, a vbe and a delta-vbe within 20% of the 1 to 6 ratio
+let supply_floor = 200e-9
+let dvbe_share = 0.2
+
 op
 let low_a = abs(v(line_l) - v(xcore.qa))
 let high_b = abs(v(line_h) - v(xcore.qb))
 let vbe_swap0 = v(line_l)
+let supply_na = -1e9*i(vdda)
+let dvbe_ratio = (v(line_h) - v(line_l))/v(dvbe_ideal)
+echo "swap 0: supply $&supply_na nA, delta-vbe $&dvbe_ratio of the ideal"
+if (-i(vdda) < supply_floor) | (v(line_l) < 0.3) | (v(line_l) > 0.9) | (abs(dvbe_ratio - 1) > dvbe_share)
+  echo "error: bias or core lines off with swap 0"
+  quit 1
+end
 let high = v(vdda)
 alter vswap dc = $&high
 alter vsel0 dc = 0
@@ -91,6 +106,13 @@ alter vsel6 dc = $&high
 op
 let low_b = abs(v(line_l) - v(xcore.qb))
 let high_a = abs(v(line_h) - v(xcore.qa))
+let supply_na = -1e9*i(vdda)
+let dvbe_ratio = (v(line_h) - v(line_l))/v(dvbe_ideal)
+echo "swap 1: supply $&supply_na nA, delta-vbe $&dvbe_ratio of the ideal"
+if (-i(vdda) < supply_floor) | (v(line_l) < 0.3) | (v(line_l) > 0.9) | (abs(dvbe_ratio - 1) > dvbe_share)
+  echo "error: bias or core lines off with swap 1"
+  quit 1
+end
 let line_error_uv = 1e6*max(max(op1.low_a, op1.high_b), max(low_b, high_a))
 let vbe_mv = 1e3*v(line_l)
 let dvbe_mv = 1e3*(v(line_h) - v(line_l))
