@@ -1,4 +1,4 @@
-* block modes of the control logic for one static phase 2, shared by the array benches
+* block modes of the control logic and the core lines for one static phase 2, shared by the array benches
 * set vpointer (0 to 11) and vbit (0 or 1) with alter, then solve again
 * the pointer and the bit value are node voltages, so a step needs only an alter and a new operating point
 .func position(column, pointer) {column - pointer - 12*floor((column - pointer)/12)}
@@ -52,3 +52,13 @@ BVB8 v20 0 V={vdd}*(v(bit) > 0.5 ? (position(8, v(pointer)) < 0.5 ? 1 : 0) : 0)
 BVB9 v21 0 V={vdd}*(v(bit) > 0.5 ? (position(9, v(pointer)) < 0.5 ? 1 : 0) : 0)
 BVB10 v22 0 V={vdd}*(v(bit) > 0.5 ? (position(10, v(pointer)) < 0.5 ? 1 : 0) : 0)
 BVB11 v23 0 V={vdd}*(v(bit) > 0.5 ? (position(11, v(pointer)) < 0.5 ? 1 : 0) : 0)
+
+* core lines, with the diode impedances of the core
+Bline_l line_l_src 0 V=0.571 - 1.85e-3*temper
+Bline_h line_h_src 0 V=0.571 - 1.85e-3*temper + 0.043*(temper + 273.15)/273.15
+Vac_l line_l_src line_l_ac dc 0 ac 0
+Vac_h line_h_src line_h_ac dc 0 ac 0
+Vac_z 0 line_z_ac dc 0 ac 0
+Rline_l line_l_ac line_l 600k
+Rline_h line_h_ac line_h 100k
+Rline_z line_z_ac line_z 20

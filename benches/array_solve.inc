@@ -1,0 +1,27 @@
+* charge gains of LINE_H (delta-vbe units) and of LINE_Z (vbe units) at every pointer position of both bit
+* values, written to gains.txt for the post script
+* a deck sets gain_nodes, the nodes to keep, and gain_output, the expression whose magnitude is the gain,
+* in a control section ahead of this file
+.control
+* only the output nodes are kept, and every plot is freed after its row is written, because
+* 96 solves with all nodes kept took about 1.4 GB
+save $gain_nodes
+echo "bit pointer delta vbe" > gains.txt
+foreach bitvalue 0 1
+  foreach pointer 0 1 2 3 4 5 6 7 8 9 10 11
+    alter vbit dc = $bitvalue
+    alter vpointer dc = $pointer
+    alter @vac_h[acmag] = 1
+    alter @vac_z[acmag] = 0
+    ac lin 1 10k 10k
+    let delta = mag($gain_output)
+    set delta_text = "$&delta"
+    alter @vac_h[acmag] = 0
+    alter @vac_z[acmag] = 1
+    ac lin 1 10k 10k
+    let vbe = mag($gain_output)
+    echo "$bitvalue $pointer $delta_text $&vbe" >> gains.txt
+    destroy all
+  end
+end
+.endc
