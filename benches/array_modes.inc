@@ -53,12 +53,15 @@ BVB9 v21 0 V={vdd}*(v(bit) > 0.5 ? (position(9, v(pointer)) < 0.5 ? 1 : 0) : 0)
 BVB10 v22 0 V={vdd}*(v(bit) > 0.5 ? (position(10, v(pointer)) < 0.5 ? 1 : 0) : 0)
 BVB11 v23 0 V={vdd}*(v(bit) > 0.5 ? (position(11, v(pointer)) < 0.5 ? 1 : 0) : 0)
 
-* core lines, with the diode impedances of the core
+* core lines
+* the gains stand for the charge of a settled phase 2, so LINE_H is driven as stiffly as LINE_Z. The core's
+* 100 kohm and the 2.2 pF of the line settle long before phase 2 ends, but they would cut the gain at 10 kHz.
+* LINE_L carries no signal and keeps the 600 kohm of the low-current transistor
 Bline_l line_l_src 0 V=0.571 - 1.85e-3*temper
 Bline_h line_h_src 0 V=0.571 - 1.85e-3*temper + 0.043*(temper + 273.15)/273.15
 Vac_l line_l_src line_l_ac dc 0 ac 0
 Vac_h line_h_src line_h_ac dc 0 ac 0
 Vac_z 0 line_z_ac dc 0 ac 0
 Rline_l line_l_ac line_l 600k
-Rline_h line_h_ac line_h 100k
+Rline_h line_h_ac line_h 20
 Rline_z line_z_ac line_z 20
