@@ -1,17 +1,24 @@
-clip: conversion from a supply ramp with the integrator at a rail, transistors
-* a 16-cycle conversion at the corner temperature, against the ideal code of the sampled core voltages clipped to 0 to 15
+clip: two back-to-back conversions after the integrator is driven to a rail, transistors
+* two 16-cycle conversions at the corner temperature, each against the ideal code of its own sampled core voltages
+* clipped to 0 to 15
 .param len1=1 len0=0
 .include $ROOT/benches/harness.inc
 
-* both integrating capacitors start charged to a full rail
-.ic v(xdut.sump)={vdd} v(xdut.von)=0 v(xdut.sumn)=0 v(xdut.vop)={vdd}
+* saturating kick
+* cycle 0 starts at 2.125 ms, after the two CLKD falls of the reset synchronizer and 14 wait cycles, so
+* 2.07 ms lies in phase 2 of the last wait cycle, where int_rst is high but the reset is open. 1.25 pC out
+* of SUMN into SUMP takes VON to ground and pulls the summing nodes apart, as a conversion out of range does
+* over many cycles. The source sits between the summing nodes, which the amplifier holds together, so its
+* 1 Gohm carries next to nothing while idle.
+Ikick xdut.sumn xdut.sump pwl(0 0 2.07m 0 2.071m 50n 2.095m 50n 2.096m 0)
+Rkick xdut.sumn xdut.sump 1g
 
 .control
-set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
+set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(xdut.vop) v(xdut.von) v(xdut.sump) v(xdut.sumn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
 save $probes
 * a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
 * of stimulus.inc hold the step short after each CLK edge
-tran 1u 4.4m 0 1u
+tran 1u 6.2m 0 1u
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,15 @@ PHASE_2_SAMPLE = 124.7e-6
 CODE_SETTLE = 10e-6
 CODE_BITS = 8
 
+# saturation of the clip bench, read early in phase 2 of the last wait cycle and just before cycle 0:
+# a saturated integrator has an output within RAIL_MARGIN of a rail and has lost its virtual ground,
+# so its summing nodes lie more than SUMMING_SPLIT apart
+PHASE_OPEN = 2e-6
+SATURATED_BEFORE = 1e-6
+IDLE_OUTPUT = 0.1
+RAIL_MARGIN = 0.05
+SUMMING_SPLIT = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -36,20 +45,33 @@ def read_table(path, names):
     return columns
 
 
-def falling_edge(time, signal, level):
-    """Time of the first fall of signal through level, linearly interpolated."""
+def falling_edges(time, signal, level):
+    """Times of every fall of signal through level, linearly interpolated."""
     above = signal > level
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
-    if crossings.size == 0:
+    indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    fractions = (signal[indices] - level) / (signal[indices] - signal[indices + 1])
+    return time[indices] + fractions * (time[indices + 1] - time[indices])
+
+
+def falling_edge(time, signal, level):
+    """Time of the first fall of signal through level."""
+    edges = falling_edges(time, signal, level)
+    if edges.size == 0:
         raise MeasureError("the reset never falls")
-    index = crossings[0]
-    fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return edges[0]
 
 
 def conversion_start(time, reset, level):
     """Cycle 0 begins at the clock fall before the reset window closes."""
     return np.floor(falling_edge(time, reset, level) / PERIOD) * PERIOD
+
+
+def conversion_starts(time, reset, level, count):
+    """Starts of the first count conversions, which must run back to back."""
+    edges = falling_edges(time, reset, level)
+    if edges.size < count:
+        raise MeasureError(f"the reset falls {edges.size} times, not once in each of {count} conversions")
+    return np.floor(edges[:count] / PERIOD) * PERIOD
 
 
 def sample(time, signal, at):
@@ -74,11 +96,12 @@ def ideal_code(balance, length):
     return float(np.clip((length - 1) * balance + 0.5, 0, length - 1))
 
 
-def conversion_figures(columns, length):
+def conversion_figures(columns, length, start=None):
     time = columns["time"]
     supply = columns["v(vdda)"]
     level = 0.5 * supply[-1]
-    start = conversion_start(time, columns["v(rst)"], level)
+    if start is None:
+        start = conversion_start(time, columns["v(rst)"], level)
     cycles = start + PERIOD * np.arange(length)
 
     code_time = start + (length - 1) * PERIOD + CODE_SETTLE
@@ -113,6 +136,47 @@ def conversion_figures(columns, length):
     return figures
 
 
+def integrator_nodes(columns, at):
+    """VOP, VON, SUMP and SUMN at one instant."""
+    names = ("v(xdut.vop)", "v(xdut.von)", "v(xdut.sump)", "v(xdut.sumn)")
+    return [sample(columns["time"], columns[name], at)[0] for name in names]
+
+
+def clip_figures(columns, length):
+    """Two back-to-back conversions after the integrator was driven to a rail in phase 2 of the last
+    wait cycle; the figure is the worse of the two code errors."""
+    time = columns["time"]
+    supply = columns["v(vdda)"][-1]
+    first, second = conversion_starts(time, columns["v(rst)"], 0.5 * supply, 2)
+    if not np.isclose(second - first, length * PERIOD):
+        raise MeasureError(f"the second conversion starts {(second - first) / PERIOD:g} cycles after the first, "
+                           f"not {length}")
+
+    # reset early in phase 2 of the last wait cycle, saturated at its end
+    positive, negative, _, _ = integrator_nodes(columns, first - PERIOD / 2 + PHASE_OPEN)
+    before = positive - negative
+    if abs(before) > IDLE_OUTPUT:
+        raise MeasureError(f"the integrator reads {before:.3f} V early in phase 2 of the last wait cycle, not reset")
+    positive, negative, summing_p, summing_n = integrator_nodes(columns, first - SATURATED_BEFORE)
+    rail = min(min(positive, negative), supply - max(positive, negative))
+    split = summing_p - summing_n
+    if rail > RAIL_MARGIN or abs(split) < SUMMING_SPLIT:
+        raise MeasureError(f"at the end of the last wait cycle the outputs read {positive:.3f} and {negative:.3f} V "
+                           f"and the summing nodes lie {split:.3f} V apart, not saturated")
+    positive_end, negative_end, _, _ = integrator_nodes(columns, second - SATURATED_BEFORE)
+
+    figures = {"kick_before_v": before, "kick_output_v": positive - negative, "kick_rail_v": rail,
+               "kick_summing_v": split, "second_start_output_v": positive_end - negative_end}
+    errors = []
+    for name, start in (("first", first), ("second", second)):
+        conversion = conversion_figures(columns, length, start)
+        for key in ("code", "code_pred", "code_error_signed", "code_error_lsb", "vbe_mv", "dvbe_mv"):
+            figures[f"{name}_{key}"] = conversion[key]
+        errors.append(conversion["code_error_lsb"])
+    figures["code_error_lsb"] = max(errors)
+    return figures
+
+
 def array_figures(columns):
     """Charge gains of LINE_H and LINE_Z at every pointer position of both bit values."""
     bit = columns["bit"]
@@ -132,18 +196,22 @@ def array_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["conversion", "array"])
+    parser.add_argument("kind", choices=["conversion", "clip", "array"])
     parser.add_argument("--length", type=int, default=256)
     parser.add_argument("--file", help="default: samples.txt or gains.txt in $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if arguments.kind == "conversion":
+        if arguments.kind in ("conversion", "clip"):
             path = arguments.file or os.path.join(folder, "samples.txt")
             names = ["time", "v(vdda)", "v(rst)", "v(xdut.line_l)", "v(xdut.line_h)"]
             names += [f"v(code{bit})" for bit in range(CODE_BITS)]
-            figures = conversion_figures(read_table(path, names), arguments.length)
+            if arguments.kind == "conversion":
+                figures = conversion_figures(read_table(path, names), arguments.length)
+            else:
+                columns = read_table(path, names + ["v(xdut.vop)", "v(xdut.von)", "v(xdut.sump)", "v(xdut.sumn)"])
+                figures = clip_figures(columns, arguments.length)
         else:
             path = arguments.file or os.path.join(folder, "gains.txt")
             figures = array_figures(read_table(path, ["bit", "delta", "vbe"]))

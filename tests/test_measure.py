@@ -95,6 +95,124 @@ def test_conversion_cut_short_fails():
         measure.conversion_figures(columns, 16)
 
 
+def delta_vbe_for(balance, vbe=0.5):
+    """delta-VBE that puts mu' at balance."""
+    return (9 + balance) * vbe / (108 - 18 * balance)
+
+
+def clip_table(codes, balances, length=16, first_fall=2.19e-3, late=0, kick_at=-40e-6, kick=True, split=True,
+               supply=1.2):
+    """Two conversions with the integrator driven to the rails kick_at before cycle 0, where the
+    second reset window opens late cycles after the end of the first conversion."""
+    start = np.floor(first_fall / PERIOD) * PERIOD
+    second = start + (length + late) * PERIOD
+    time = np.arange(0, second + (length + 2) * PERIOD, 1e-6)
+    within = (time - start) % PERIOD
+    reset = np.where(time < first_fall, supply, 0.0)
+    reset = np.where((time >= second) & (time < second + first_fall - start), supply, reset)
+    columns = {"time": time, "v(vdda)": np.full_like(time, supply), "v(rst)": reset}
+
+    vbe = 0.5
+    line_l = np.zeros_like(time)
+    line_h = np.zeros_like(time)
+    level = np.zeros_like(time)
+    for index, (begin, balance, code) in enumerate(zip((start, second), balances, codes)):
+        chosen = time >= (begin + 10e-6 if index else 0)
+        delta_vbe = delta_vbe_for(balance, vbe)
+        line_l[chosen] = np.where((within[chosen] > 2e-6) & (within[chosen] < 100e-6), vbe, vbe - 0.2)
+        line_h[chosen] = np.where((within[chosen] >= 100e-6) | (within[chosen] < 2e-6), vbe + delta_vbe, vbe + 0.3)
+        level[time >= begin + (length - 1) * PERIOD] = code
+    columns["v(xdut.line_l)"] = line_l
+    columns["v(xdut.line_h)"] = line_h
+    for bit in range(8):
+        columns[f"v(code{bit})"] = np.where((level.astype(int) >> bit) & 1, supply, 0.0)
+
+    # saturated from the kick to the reset in phase 1 of cycle 0
+    saturated = kick & (time >= start + kick_at) & (time < start + 30e-6)
+    columns["v(xdut.vop)"] = np.where(saturated, 0.9, 0.4)
+    columns["v(xdut.von)"] = np.where(saturated, 0.02, 0.4)
+    columns["v(xdut.sump)"] = np.where(saturated & split, 0.7, 0.4)
+    columns["v(xdut.sumn)"] = np.where(saturated & split, 0.2, 0.4)
+    return columns
+
+
+def test_clip_known_answer():
+    figures = measure.clip_figures(clip_table(codes=(10, 3), balances=(0.5, 0.2)), 16)
+    assert figures["first_code"] == 10
+    assert figures["first_code_pred"] == pytest.approx(8.0, abs=1e-9)
+    assert figures["first_code_error_signed"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["second_code"] == 3
+    assert figures["second_code_pred"] == pytest.approx(3.5, abs=1e-9)
+    assert figures["second_code_error_signed"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["code_error_lsb"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["kick_output_v"] == pytest.approx(0.88)
+    assert figures["kick_rail_v"] == pytest.approx(0.02)
+    assert figures["kick_summing_v"] == pytest.approx(0.5)
+    assert figures["kick_before_v"] == pytest.approx(0.0)
+
+
+def test_clip_worst_in_both_orders():
+    first = measure.clip_figures(clip_table(codes=(11, 4), balances=(0.5, 0.2)), 16)
+    second = measure.clip_figures(clip_table(codes=(4, 11), balances=(0.2, 0.5)), 16)
+    assert first["code_error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert second["code_error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert second["first_code_error_lsb"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_clip_against_clipped_ideal_code():
+    figures = measure.clip_figures(clip_table(codes=(0, 15), balances=(-0.37, 1.28)), 16)
+    assert figures["first_code_pred"] == 0
+    assert figures["second_code_pred"] == 15
+    assert figures["code_error_lsb"] == 0
+    stuck = measure.clip_figures(clip_table(codes=(0, 0), balances=(0.5, 0.5)), 16)
+    assert stuck["code_error_lsb"] == pytest.approx(8.0, abs=1e-9)
+
+
+def test_clip_without_saturation_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clip_figures(clip_table(codes=(8, 8), balances=(0.5, 0.5), kick=False), 16)
+
+
+def test_clip_output_at_rail_with_virtual_ground_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clip_figures(clip_table(codes=(8, 8), balances=(0.5, 0.5), split=False), 16)
+
+
+def test_clip_saturated_before_phase_2_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clip_figures(clip_table(codes=(8, 8), balances=(0.5, 0.5), kick_at=-100e-6), 16)
+
+
+def test_clip_one_conversion_fails():
+    columns = clip_table(codes=(8, 8), balances=(0.5, 0.5))
+    keep = columns["time"] < 4.2e-3
+    with pytest.raises(measure.MeasureError):
+        measure.clip_figures({name: values[keep] for name, values in columns.items()}, 16)
+
+
+def test_clip_conversions_apart_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.clip_figures(clip_table(codes=(8, 8), balances=(0.5, 0.5), late=1), 16)
+
+
+def test_clip_without_outputs_fails(tmp_path):
+    columns = clip_table(codes=(8, 8), balances=(0.5, 0.5))
+    del columns["v(xdut.von)"]
+    path = tmp_path / "samples.txt"
+    write_table(path, columns)
+    assert measure.main(["clip", "--length", "16", "--file", str(path)]) == 1
+
+
+def test_clip_command_prints_both_conversions(tmp_path, capsys):
+    path = tmp_path / "samples.txt"
+    write_table(path, clip_table(codes=(9, 3), balances=(0.5, 0.2)))
+    assert measure.main(["clip", "--length", "16", "--file", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["first_code"]) == 9
+    assert float(lines["second_code"]) == 3
+    assert float(lines["code_error_lsb"]) == pytest.approx(1.0)
+
+
 def array_columns(ratio0, ratio1):
     bits = np.repeat([0, 1], 12)
     vbe = np.full(24, 0.1)
