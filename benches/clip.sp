@@ -6,11 +6,14 @@ clip: two back-to-back conversions after the integrator is driven to a rail, tra
 
 * saturating kick
 * cycle 0 starts at 2.125 ms, after the two CLKD falls of the reset synchronizer and 14 wait cycles, so
-* 2.07 ms lies in phase 2 of the last wait cycle, where int_rst is high but the reset is open. 1.25 pC out
-* of SUMN into SUMP takes VON to ground and pulls the summing nodes apart, as a conversion out of range does
-* over many cycles. The source sits between the summing nodes, which the amplifier holds together, so its
-* 1 Gohm carries next to nothing while idle.
-Ikick xdut.sumn xdut.sump pwl(0 0 2.07m 0 2.071m 50n 2.095m 50n 2.096m 0)
+* 2.066 ms lies in phase 2 of the last wait cycle, where int_rst is high but the reset is open. 1.25 pC
+* between the summing nodes takes one integrator output to its rail and pulls the summing nodes apart, as a
+* conversion out of range does over many cycles. Below 35 C, where the code lies low, VOP is driven up,
+* which reads as ones, and above it VOP is driven down, so that at every corner a loop left stuck at the
+* rail reads far from the ideal code. The source sits between the summing nodes, which the amplifier holds
+* together, so its 1 Gohm carries next to nothing while idle.
+Vkick kick 0 pwl(0 0 2.066m 0 2.067m 1 2.090m 1 2.091m 0)
+Bkick xdut.sumn xdut.sump I=50n*v(kick)*(temper < 35 ? 1 : -1)
 Rkick xdut.sumn xdut.sump 1g
 
 .control
