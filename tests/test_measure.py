@@ -203,6 +203,15 @@ def test_clip_without_outputs_fails(tmp_path):
     assert measure.main(["clip", "--length", "16", "--file", str(path)]) == 1
 
 
+def test_clip_garbled_file_fails(tmp_path):
+    path = tmp_path / "samples.txt"
+    write_table(path, clip_table(codes=(8, 8), balances=(0.5, 0.5)))
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].replace(" ", " nan? ", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["clip", "--length", "16", "--file", str(path)]) == 1
+
+
 def test_clip_command_prints_both_conversions(tmp_path, capsys):
     path = tmp_path / "samples.txt"
     write_table(path, clip_table(codes=(9, 3), balances=(0.5, 0.2)))
