@@ -67,7 +67,7 @@ def conversion_start(time, reset, level):
 
 
 def conversion_starts(time, reset, level, count):
-    """Starts of the first count conversions, which must run back to back."""
+    """Starts of the first count conversions, from the falls of the reset."""
     edges = falling_edges(time, reset, level)
     if edges.size < count:
         raise MeasureError(f"the reset falls {edges.size} times, not once in each of {count} conversions")
