@@ -6,7 +6,7 @@ clip: two back-to-back conversions after the integrator is driven to a rail, tra
 
 * saturating kick
 * cycle 0 starts at 2.125 ms, after the two CLKD falls of the reset synchronizer and 14 wait cycles, so
-* 2.066 ms lies in phase 2 of the last wait cycle, where int_rst is high but the reset is open. 1.25 pC
+* 2.066 ms lies in phase 2 of the last wait cycle, where int_rst is high but the reset is open. 1.2 pC
 * between the summing nodes takes one integrator output to its rail and pulls the summing nodes apart, as a
 * conversion out of range does over many cycles. Below 35 C, where the code lies low, VOP is driven up,
 * which reads as ones, and above it VOP is driven down, so that at every corner a loop left stuck at the
