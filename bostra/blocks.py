@@ -41,6 +41,9 @@ SETTLED_STATE_V = 1e-3
 VCM_RANGE = (0.3, 0.55)
 SUPPLIES = (1.1, 1.3)
 TRANSIENT_TEMP = 37.0
+# the nominal run repeats the charge transient at the corner supply at both ends of the span, because
+# the array's off switches disturb the lines more as the temperature rises
+SPAN_TEMPS = (25.0, 45.0)
 RESULT = "blocks.json"
 
 
@@ -283,8 +286,17 @@ def integrator():
     ]
 
 
-def charge_deck(header, netlist, supplies, units):
-    """The integrator from its supply ramp through the cycles of TRANSIENT_BITS, for the charge of each bit value."""
+def charge_file(supply, temperature=TRANSIENT_TEMP):
+    if temperature == TRANSIENT_TEMP:
+        return f"charge_{supply:.2f}.txt"
+    return f"charge_{supply:.2f}_{temperature:g}c.txt"
+
+
+def charge_deck(header, netlist, supplies, units, temperatures=()):
+    """The integrator from its supply ramp through the cycles of TRANSIENT_BITS, for the charge of each bit value.
+
+    The transient runs at 37 C at each of the supplies, then at the first supply at each of temperatures.
+    """
     cycles = transient_cycles()
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
     lines = deck_head("model charge: unit capacitances and the charge of each bit value into cint", header, netlist,
@@ -319,14 +331,15 @@ def charge_deck(header, netlist, supplies, units):
     ]
     end = FIRST_RISE_US + (len(TRANSIENT_BITS) - 1) * PERIOD_US + PERIOD_US / 2 - 0.5
     probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
-    for index, level in enumerate(supplies):
+    runs = [(level, TRANSIENT_TEMP) for level in supplies] + [(supplies[0], temperature) for temperature in temperatures]
+    for index, (level, temperature) in enumerate(runs):
         if index:
             lines += [f"alterparam vdd={level}", "reset"]
         lines += [
-            f"option temp={TRANSIENT_TEMP}",
+            f"option temp={temperature}",
             f"save {probes}",
             f"tran 0.1u {end:.1f}u 0 {MAX_STEP_US}u",
-            f"wrdata charge_{level:.2f}.txt {probes}",
+            f"wrdata {charge_file(level, temperature)} {probes}",
         ]
         if not index:
             lines += ["", "* unit capacitances of this sample", "echo \"block capacitance\" > units.txt"]
@@ -469,10 +482,11 @@ def run(folder, name, text):
             raise SimulationError(f"ngspice printed '{sign}' ({name}.log)")
 
 
-def simulate(folder, header, netlist, supply, supplies, temperatures):
+def simulate(folder, header, netlist, supply, supplies, temperatures, transient_temperatures=()):
     """Run the model decks in folder and return the block parameters that they measured.
 
-    supplies lists the supplies of the charge transient, the corner supply first.
+    supplies lists the supplies of the charge transient at 37 C, the corner supply first, and
+    transient_temperatures the further temperatures of the charge transient at the corner supply.
     """
     if not supplies or supplies[0] != supply:
         raise SimulationError("the charge transient must run at the corner supply first")
@@ -481,10 +495,10 @@ def simulate(folder, header, netlist, supply, supplies, temperatures):
         handle.write(spiceinit())
     run(folder, "model_core", core_deck(header, netlist, temperatures))
     run(folder, "model_comparator", comparator_deck(header, netlist))
-    run(folder, "model_charge", charge_deck(header, netlist, supplies, units))
+    run(folder, "model_charge", charge_deck(header, netlist, supplies, units, transient_temperatures))
     run(folder, "model_settle", noise_deck(header, netlist))
     run(folder, "model_noise", noise_deck(header, netlist, settled_nodes(os.path.join(folder, "settled.txt"))))
-    return read(folder, wiring, supply, supplies, temperatures)
+    return read(folder, wiring, supply, supplies, temperatures, transient_temperatures)
 
 
 def read_columns(path):
@@ -552,7 +566,7 @@ def transfers(columns):
     return result
 
 
-def read(folder, wiring, supply, supplies, temperatures):
+def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=()):
     units = read_columns(os.path.join(folder, "units.txt"))
     capacitance = [0.0] * BLOCKS
     counts = [0] * BLOCKS
@@ -575,9 +589,11 @@ def read(folder, wiring, supply, supplies, temperatures):
 
     charge = {}
     for level in supplies:
-        charge[f"{level:.2f}"] = transfers(read_columns(os.path.join(folder, f"charge_{level:.2f}.txt")))
+        charge[f"{level:.2f}"] = transfers(read_columns(os.path.join(folder, charge_file(level))))
+    span_charge = {f"{temperature:g}": transfers(read_columns(os.path.join(folder, charge_file(supply, temperature))))
+                   for temperature in transient_temperatures}
 
-    return {
+    values = {
         "supply": supply,
         "temperatures": temperatures,
         "block_capacitance": [value + extra for value, extra in zip(capacitance, wiring)],
@@ -588,3 +604,6 @@ def read(folder, wiring, supply, supplies, temperatures):
         "core": core,
         "charge": charge,
     }
+    if span_charge:
+        values["charge_temperatures"] = span_charge
+    return values

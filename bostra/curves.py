@@ -255,7 +255,7 @@ def model_runs(runs):
 
 
 def read_model(path):
-    data = read_json(path, ["trim_c", "temperatures", "errors_c", "codes"])
+    data = read_json(path, ["trim_c", "temperatures", "errors_c", "reading_errors_c", "codes"])
     temperatures = numbers(path, data, "temperatures")
     if np.any(np.diff(temperatures) <= 0):
         raise CurveError(f"{path}: temperatures do not rise")
@@ -268,8 +268,19 @@ def read_model(path):
         "trim_c": trim,
         "temperatures": temperatures,
         "errors_c": numbers(path, data, "errors_c", temperatures.size),
+        "reading_errors_c": numbers(path, data, "reading_errors_c", temperatures.size),
         "codes": numbers(path, data, "codes", temperatures.size),
     }
+
+
+def sample_statistics(samples, key):
+    """Mean and 3 sigma of one error over the samples at each temperature."""
+    temperatures = samples[0]["temperatures"]
+    for sample in samples[1:]:
+        if not np.array_equal(sample["temperatures"], temperatures):
+            raise CurveError(f"{sample['path']}: temperatures differ from {samples[0]['path']}")
+    errors = np.array([sample[key] for sample in samples])
+    return temperatures, errors.mean(axis=0), 3 * errors.std(axis=0, ddof=1)
 
 
 def plot_model_error(runs, path):
@@ -283,17 +294,14 @@ def plot_model_error(runs, path):
         if len(samples) < 2:
             note(f"{corner}: {len(samples)} mismatch samples, too few for a 3-sigma band")
         else:
-            temperatures = samples[0]["temperatures"]
-            for sample in samples[1:]:
-                if not np.array_equal(sample["temperatures"], temperatures):
-                    raise CurveError(f"{sample['path']}: temperatures differ from {samples[0]['path']}")
-            errors = np.array([sample["errors_c"] for sample in samples])
-            mean = errors.mean(axis=0)
-            sigma = errors.std(axis=0, ddof=1)
-            axes.fill_between(temperatures, mean - 3 * sigma, mean + 3 * sigma, color=colour, alpha=0.18,
-                              linewidth=0)
+            # systematic error as a band, single readings as their envelope
+            temperatures, mean, spread = sample_statistics(samples, "errors_c")
+            axes.fill_between(temperatures, mean - spread, mean + spread, color=colour, alpha=0.18, linewidth=0)
             axes.plot(temperatures, mean, color=colour, linewidth=1.4,
-                      label=f"{corner}, mean +-3 sigma, {len(samples)} samples")
+                      label=f"{corner}, {len(samples)} samples")
+            temperatures, mean, spread = sample_statistics(samples, "reading_errors_c")
+            for edge in (mean - spread, mean + spread):
+                axes.plot(temperatures, edge, ":", color=colour, linewidth=1.0)
             plotted = True
         if model["nominal"] is not None:
             nominal = model["nominal"]
@@ -304,7 +312,9 @@ def plot_model_error(runs, path):
         raise CurveError(f"no model.json under {os.path.join(runs, 'model')}")
     for limit in (-ERROR_LIMIT_C, ERROR_LIMIT_C):
         axes.axhline(limit, color="black", linewidth=0.8, linestyle="-.")
-    axes.plot([], [], "--", color="grey", linewidth=0.8, label="nominal, no mismatch")
+    axes.fill_between([], [], [], color="grey", alpha=0.18, linewidth=0, label="systematic, mean +-3 sigma")
+    axes.plot([], [], ":", color="grey", linewidth=1.0, label="single reading, mean +-3 sigma")
+    axes.plot([], [], "--", color="grey", linewidth=0.8, label="systematic, no mismatch")
     axes.plot([], [], color="black", linewidth=0.8, linestyle="-.", label=f"limit +-{ERROR_LIMIT_C} C")
     # the legend sits below the lower limit line, clear of the bands
     bottom, top = axes.get_ylim()

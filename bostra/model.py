@@ -2,13 +2,14 @@
 
 Each cycle moves a charge into Cint, written here in volts on Cint (the integrator state s):
 
-    step = gD * dVBE - gV * VBE + r(bit) + (1 - 2 chop) o
+    step = gD * dVBE - gV * VBE + r(bit, T) + (1 - 2 chop) o
 
 gD and gV are the D and V block capacitances of the cycle over Cint, VBE and dVBE are the core lines
-of the cycle's DEM state at the temperature, r(bit) is what the transistor transient moved beyond
-those terms (top-switch charge, finite gain), and o is the charge of the OTA offset at the summing
-nodes, which the chopper reverses. The comparator gives bit 1 while s lies above its offset. The
-reading is T = a0 + a1 mu' + a2 mu'^2 + trim with mu' = (CODE - 0.5) / (len - 1).
+of the cycle's DEM state at the temperature T, r(bit, T) is what the transistor transient moved beyond
+those terms (top-switch charge, finite gain, and the disturbance of the lines by the array, which the
+core deck does not hold), and o is the charge of the OTA offset at the summing nodes, which the chopper
+reverses. The comparator gives bit 1 while s lies above its offset. The reading is
+T = a0 + a1 mu' + a2 mu'^2 + trim with mu' = (CODE - 0.5) / (len - 1).
 """
 
 import argparse
@@ -17,6 +18,7 @@ import math
 import os
 import random
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -26,6 +28,7 @@ from bostra.schedule import Controller
 EQUATION = os.path.join(os.path.dirname(__file__), "equation.json")
 TRIM_TEMPERATURE = 37.0
 TRIM_CONVERSIONS = 8
+TRIM_DRAWS = 20
 LENGTH = 256
 SPAN = (25.0, 45.0)
 SPAN_STEP = 1.0
@@ -82,11 +85,25 @@ class Blocks:
         self.top_gain = self.gain.sum()
         self.charge = {}
         for label, transfers in values["charge"].items():
-            if len(transfers) != len(blocks.TRANSIENT_BITS):
-                raise ModelError(f"the charge transient at {label} V needs {len(blocks.TRANSIENT_BITS)} transfers")
-            self.charge[round(float(label), 2)] = transfers
-        if round(self.supply, 2) not in self.charge:
+            self.charge[(round(float(label), 2), blocks.TRANSIENT_TEMP)] = self.checked(transfers, f"{label} V")
+        if (round(self.supply, 2), blocks.TRANSIENT_TEMP) not in self.charge:
             raise ModelError(f"no charge transient at the corner supply {self.supply} V")
+        # the nominal run adds transients at other temperatures, at the corner supply only
+        for label, transfers in values.get("charge_temperatures", {}).items():
+            self.charge[(round(self.supply, 2), float(label))] = self.checked(transfers, f"{label} C")
+
+    @staticmethod
+    def checked(transfers, label):
+        names = ("line_low", "line_high", "step", "sum_difference")
+        if not isinstance(transfers, list) or len(transfers) != len(blocks.TRANSIENT_BITS):
+            raise ModelError(f"the charge transient at {label} needs {len(blocks.TRANSIENT_BITS)} transfers")
+        try:
+            checked = [{name: float(transfer[name]) for name in names} for transfer in transfers]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"garbled transfer in the charge transient at {label} ({error})") from None
+        if not all(math.isfinite(value) for transfer in checked for value in transfer.values()):
+            raise ModelError(f"a transfer of the charge transient at {label} is not finite")
+        return checked
 
     @classmethod
     def load(cls, path):
@@ -111,48 +128,87 @@ class Blocks:
         chosen_v = [block for block in range(blocks.BLOCKS) if v >> block & 1]
         return self.gain[chosen_d].sum(), self.gain[chosen_v].sum()
 
-    def offset_step(self, supply):
+    def transfers(self, supply, temperature=blocks.TRANSIENT_TEMP):
+        key = (round(supply, 2), float(temperature))
+        if key not in self.charge:
+            raise ModelError(f"no charge transient at {supply} V and {temperature} C")
+        return self.charge[key]
+
+    def transient_temperatures(self, supply):
+        """Temperatures of the charge transients at a supply, rising."""
+        return sorted(temperature for level, temperature in self.charge if level == round(supply, 2))
+
+    def offset_step(self, supply, temperature=blocks.TRANSIENT_TEMP):
         """Charge of the summing-node offset in each transfer of the transient, chop low."""
-        transfers = self.charge[round(supply, 2)]
+        transfers = self.transfers(supply, temperature)
         return -self.top_gain * np.mean([transfers[index]["sum_difference"] for index in blocks.MEASURED.values()])
 
-    def residue(self, bit, supply):
-        """What the transient moved beyond the line terms and the offset, for one bit value."""
+    def residue(self, bit, supply, temperature=blocks.TRANSIENT_TEMP):
+        """What the transient moved beyond the line terms and the offset, for one bit value.
+
+        The line terms are those of the core deck, which has no array, so what the array does to the
+        lines in the transient stays in the residue.
+        """
         index = blocks.MEASURED[bit]
-        transfer = self.charge[round(supply, 2)][index]
+        transfer = self.transfers(supply, temperature)[index]
         cycle = blocks.transient_cycles()[index]
         gain_d, gain_v = self.gains(cycle.d, cycle.v)
-        vbe = transfer["line_low"]
-        delta = transfer["line_high"] - transfer["line_low"]
-        return transfer["step"] - (gain_d * delta - gain_v * vbe) - self.offset_step(supply)
+        vbe, delta = self.lines(cycle.source, cycle.swap, temperature)
+        return transfer["step"] - (gain_d * delta - gain_v * vbe) - self.offset_step(supply, temperature)
 
     def noise_sigma(self):
         """Estimated noise per cycle in volts on Cint, from the two .noise solves (an estimate)."""
         return self.top_gain * math.hypot(*self.noise)
 
 
-class Loop:
-    """The bit-true loop of one corner and sample at one supply."""
+def interpolate(points, values, at):
+    """Piecewise linear through the points, continued along the end segments."""
+    if len(points) == 1:
+        return values[0]
+    index = min(max(int(np.searchsorted(points, at)) - 1, 0), len(points) - 2)
+    fraction = (at - points[index]) / (points[index + 1] - points[index])
+    return values[index] + fraction * (values[index + 1] - values[index])
 
-    def __init__(self, block_parameters, supply=None, noise=False, offsets=True):
+
+@dataclass(frozen=True)
+class Conversion:
+    code: int
+    bits: list
+    state: float
+
+
+class Loop:
+    """The bit-true loop of one corner and sample at one supply.
+
+    With carried set the residue follows the charge transients at every temperature that the block
+    parameters hold at this supply; without it the residue of the 37 C transient serves every temperature.
+    """
+
+    def __init__(self, block_parameters, supply=None, noise=False, offsets=True, carried=True):
         self.blocks = block_parameters
         self.supply = block_parameters.supply if supply is None else supply
-        self.residues = [block_parameters.residue(bit, self.supply) for bit in (0, 1)]
+        temperatures = block_parameters.transient_temperatures(self.supply) if carried else [blocks.TRANSIENT_TEMP]
+        self.residue_temperatures = np.array(temperatures, dtype=float)
+        self.residues = [np.array([block_parameters.residue(bit, self.supply, temperature)
+                                   for temperature in temperatures]) for bit in (0, 1)]
         self.offset = block_parameters.offset_step(self.supply) if offsets else 0.0
         self.threshold = block_parameters.comparator_offset if offsets else 0.0
         self.sigma = block_parameters.noise_sigma() if noise else 0.0
+
+    def residue(self, bit, temperature):
+        return interpolate(self.residue_temperatures, self.residues[bit], temperature)
 
     def charge(self, cycle, temperature):
         """Step of one cycle without the offset, which the chop reverses at the middle of a conversion."""
         vbe, delta = self.blocks.lines(cycle.source, cycle.swap, temperature)
         gain_d, gain_v = self.blocks.gains(cycle.d, cycle.v)
-        return gain_d * delta - gain_v * vbe + self.residues[cycle.bit]
+        return gain_d * delta - gain_v * vbe + self.residue(cycle.bit, temperature)
 
     def step(self, cycle, temperature):
         return self.charge(cycle, temperature) + (1 - 2 * cycle.chop) * self.offset
 
     def convert(self, temperature, length=LENGTH, rng=None):
-        """One conversion: CODE, and the bit of each cycle."""
+        """One conversion: CODE, the bit of each cycle and the integrator state after the last transfer."""
         controller = Controller(length)
         state = 0.0
         bit = 0
@@ -164,7 +220,17 @@ class Loop:
             if self.sigma and rng is not None:
                 state += rng.gauss(0.0, self.sigma)
             bit = 1 if state > self.threshold else 0
-        return controller.code, bits
+        return Conversion(controller.code, bits, state)
+
+    def mean_steps(self, temperature):
+        """Mean charge of each bit value over the BDWA rotation and every DEM state, without the offset."""
+        steps = {0: [], 1: []}
+        for bit in (0, 1):
+            controller = Controller(LENGTH)
+            controller.cycle(0)
+            for _ in range(blocks.COLUMNS * blocks.SOURCES * 2):
+                steps[bit].append(self.charge(controller.cycle(bit), temperature))
+        return float(np.mean(steps[0])), float(np.mean(steps[1]))
 
     def balance(self, temperature):
         """mu' of the charges averaged over the BDWA rotation and every DEM state of each bit value.
@@ -172,15 +238,22 @@ class Loop:
         The offset is left out, because the chop cancels it over every conversion, so the balance does
         not depend on the conversion length.
         """
-        steps = {0: [], 1: []}
-        for bit in (0, 1):
-            controller = Controller(LENGTH)
-            controller.cycle(0)
-            for _ in range(blocks.COLUMNS * blocks.SOURCES * 2):
-                steps[bit].append(self.charge(controller.cycle(bit), temperature))
-        zero = np.mean(steps[0])
-        one = np.mean(steps[1])
+        zero, one = self.mean_steps(temperature)
         return zero / (zero - one)
+
+
+def fine_balance(code, state, length, step_zero, step_one):
+    """Fraction of ones that a conversion resolves from its code and the integrator state after its last transfer.
+
+    The N transfers add up to the final state, s = (N - CODE) q0 + CODE q1, since cycle 0 is a bit 0
+    that the code counts as zero, so q0 / (q0 - q1) = CODE / N + s / (N (q0 - q1)).
+    """
+    if length < 2 or not 0 <= code <= length:
+        raise ModelError(f"code {code} of a {length}-cycle conversion is out of range")
+    if not step_zero > 0 > step_one:
+        raise ModelError(f"the bit 0 step {step_zero:.4g} V and the bit 1 step {step_one:.4g} V do not have "
+                         "opposite signs, bit 0 positive")
+    return code / length + state / (length * (step_zero - step_one))
 
 
 class Equation:
@@ -220,25 +293,49 @@ def reading(equation, code, length=LENGTH):
     return equation.temperature(mu_prime(code, length))
 
 
-def inaccuracy(block_parameters, equation, seed=SEED):
-    """Error of the trimmed reading over the span: one conversion at each temperature, with noise."""
+def span():
+    return np.arange(SPAN[0], SPAN[1] + SPAN_STEP / 2, SPAN_STEP)
+
+
+def systematic_error(loop, equation, temperatures):
+    """Error of the noise-free balance through the equation, after a trim at 37 C from the same balance."""
+    trim = TRIM_TEMPERATURE - equation.temperature(loop.balance(TRIM_TEMPERATURE))
+    errors = [equation.temperature(loop.balance(temperature)) + trim - temperature for temperature in temperatures]
+    return trim, np.array(errors)
+
+
+def noisy_trim(loop, equation, rng):
+    readings = [reading(equation, loop.convert(TRIM_TEMPERATURE, rng=rng).code) for _ in range(TRIM_CONVERSIONS)]
+    return TRIM_TEMPERATURE - float(np.mean(readings))
+
+
+def reading_error(block_parameters, equation, seed=SEED):
+    """Error of single readings over the span: one conversion with noise at each temperature, after a trim
+    from 8 conversions with noise at 37 C."""
     loop = Loop(block_parameters, noise=True)
     rng = random.Random(seed)
-    readings = [reading(equation, loop.convert(TRIM_TEMPERATURE, rng=rng)[0]) for _ in range(TRIM_CONVERSIONS)]
-    trim = TRIM_TEMPERATURE - float(np.mean(readings))
-    temperatures = np.arange(SPAN[0], SPAN[1] + SPAN_STEP / 2, SPAN_STEP)
-    errors = [reading(equation, loop.convert(temperature, rng=rng)[0]) + trim - temperature
+    trim = noisy_trim(loop, equation, rng)
+    temperatures = span()
+    errors = [reading(equation, loop.convert(temperature, rng=rng).code) + trim - temperature
               for temperature in temperatures]
     return trim, temperatures, np.array(errors)
 
 
+def trim_noise(block_parameters, equation, seed=SEED, draws=TRIM_DRAWS):
+    """Standard deviation of the 8-conversion trim over draws of the noise."""
+    loop = Loop(block_parameters, noise=True)
+    trims = [noisy_trim(loop, equation, random.Random(f"{seed} trim {draw}")) for draw in range(draws)]
+    return float(np.std(trims, ddof=1))
+
+
 def supply_shift(block_parameters, equation):
-    """Shift of the balance between 1.1 and 1.3 V at 37 C, in degrees, from the charges at each supply."""
-    balances = []
-    for supply in blocks.SUPPLIES:
-        transfers = block_parameters.charge[round(supply, 2)]
-        zero, one = transfers[blocks.MEASURED[0]]["step"], transfers[blocks.MEASURED[1]]["step"]
-        balances.append(zero / (zero - one))
+    """Shift of the balance between 1.1 and 1.3 V at 37 C, in degrees.
+
+    Each balance is that of Loop.balance at the supply, over the BDWA rotation, the seven sources and the
+    swap of each bit value, with the residue of the charge transient at that supply and without the
+    offset's charge, which the chop cancels in every conversion.
+    """
+    balances = [Loop(block_parameters, supply=supply).balance(TRIM_TEMPERATURE) for supply in blocks.SUPPLIES]
     return abs(balances[1] - balances[0]) * abs(equation.slope(np.mean(balances))), balances
 
 
@@ -264,42 +361,55 @@ def temperature_list(text):
 
 def simulate_corner(temperatures):
     folder, header, netlist, supply, sample = corner_environment()
-    # a mismatch sample needs only its own supply; the nominal run adds both ends of the range
+    # a mismatch sample needs only its own supply at 37 C; the nominal run adds both ends of the supply
+    # range and of the temperature span
     supplies = [supply] if sample else [supply] + [level for level in blocks.SUPPLIES if level != supply]
-    values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures)
+    span_temperatures = () if sample else blocks.SPAN_TEMPS
+    values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures, span_temperatures)
     with open(os.path.join(folder, "blocks.json"), "w") as handle:
         json.dump(values, handle, indent=1)
     return folder, Blocks(values), sample
 
 
 def figures(folder, block_parameters, sample):
-    """Figures of the inaccuracy and supply rows from the block parameters, and the record in model.json.
+    """Figures of the inaccuracy, reading and supply rows from the block parameters, and the record in model.json.
 
     sample is the mismatch sample's number, 0 for the nominal run, and seeds the noise of its conversions.
     """
     equation = Equation.load()
-    trim, temperatures, errors = inaccuracy(block_parameters, equation, SEED + sample)
     loop = Loop(block_parameters)
+    temperatures = span()
+    trim, errors = systematic_error(loop, equation, temperatures)
+    reading_trim, _, reading_errors = reading_error(block_parameters, equation, SEED + sample)
     values = {
         "error_max_c": errors.max(),
         "error_min_c": errors.min(),
         "trim_c": trim,
+        "reading_error_max_c": reading_errors.max(),
+        "reading_error_min_c": reading_errors.min(),
+        "reading_trim_c": reading_trim,
+        "trim_noise_c": trim_noise(block_parameters, equation, SEED + sample),
         "balance_37": loop.balance(TRIM_TEMPERATURE),
         "comparator_offset_mv": 1e3 * block_parameters.comparator_offset,
         "ota_offset_step_mv": 1e3 * block_parameters.offset_step(block_parameters.supply),
         "noise_estimate_uv": 1e6 * block_parameters.noise_sigma(),
     }
+    if len(loop.residue_temperatures) > 1:
+        # what carrying the residue over temperature changes against the 37 C residue alone
+        _, held = systematic_error(Loop(block_parameters, carried=False), equation, temperatures)
+        values["line_disturbance_c"] = float(np.abs(errors - held).max())
     if not sample:
         shift, balances = supply_shift(block_parameters, equation)
         values["supply_shift_c"] = shift
         values["balance_1v1"] = balances[0]
         values["balance_1v3"] = balances[1]
     record = {"trim_c": trim, "temperatures": list(temperatures), "errors_c": list(errors),
-              "codes": [loop.convert(temperature)[0] for temperature in temperatures]}
+              "reading_trim_c": reading_trim, "reading_errors_c": list(reading_errors),
+              "codes": [loop.convert(temperature).code for temperature in temperatures]}
     first, last = block_parameters.temperatures[0], block_parameters.temperatures[-1]
     if first < SPAN[0] or last > SPAN[1]:
         sweep = np.arange(first, last + 0.5, 1.0)
-        codes = [loop.convert(temperature)[0] for temperature in sweep]
+        codes = [loop.convert(temperature).code for temperature in sweep]
         record["sweep"] = {"temperatures": list(sweep), "codes": codes,
                            "errors_c": [reading(equation, code) + trim - temperature
                                         for code, temperature in zip(codes, sweep)]}

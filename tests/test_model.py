@@ -11,31 +11,44 @@ DELTA = 0.0575
 CINT = 40.0
 
 
+def lines(temperature):
+    return VBE - 0.002 * (temperature - 35), DELTA * (temperature + 273.15) / 308.15
+
+
+def transfers(capacitance, temperature, offset=0.0, disturbance=(0.0, 0.0, 0.0)):
+    """Transfers of the charge transient at a temperature, each with LINE_L raised by its disturbance."""
+    top_gain = sum(capacitance) / CINT
+    result = []
+    for cycle, raised in zip(blocks.transient_cycles(), disturbance):
+        gain_d = sum(capacitance[b] for b in range(24) if cycle.d >> b & 1) / CINT
+        gain_v = sum(capacitance[b] for b in range(24) if cycle.v >> b & 1) / CINT
+        vbe, delta = lines(temperature)
+        low, high = vbe + raised, vbe + delta
+        result.append({"line_low": low, "line_high": high,
+                       "step": gain_d * (high - low) - gain_v * low + offset,
+                       "sum_difference": -offset / top_gain})
+    return result
+
+
 def ideal(a_units=None, offset=0.0, supplies=(1.1, 1.2, 1.3)):
     """Block parameters of an ideal circuit: unit capacitors of 1, Cint of 40, lines that follow no state."""
     a_units = a_units or [9.0] * 12
     capacitance = list(a_units) + [1.0] * 12
     temperatures = [25.0, 35.0, 45.0]
-    core = {f"{source} {swap}": {"vbe": [VBE - 0.002 * (t - 35) for t in temperatures],
-                                 "delta_vbe": [DELTA * (t + 273.15) / 308.15 for t in temperatures]}
+    core = {f"{source} {swap}": {"vbe": [lines(t)[0] for t in temperatures],
+                                 "delta_vbe": [lines(t)[1] for t in temperatures]}
             for source, swap in blocks.states()}
     values = {"supply": 1.2, "temperatures": temperatures, "block_capacitance": capacitance, "cint": CINT,
               "comparator_offset": 0.0, "noise_phase1": 0.0, "noise_phase2": 0.0, "core": core, "charge": {}}
-    top_gain = sum(capacitance) / CINT
-    cycles = blocks.transient_cycles()
     for supply in supplies:
-        transfers = []
-        for cycle in cycles:
-            gain_d = sum(capacitance[b] for b in range(24) if cycle.d >> b & 1) / CINT
-            gain_v = sum(capacitance[b] for b in range(24) if cycle.v >> b & 1) / CINT
-            transfers.append({"line_low": VBE, "line_high": VBE + DELTA, "step": gain_d * DELTA - gain_v * VBE + offset,
-                              "sum_difference": -offset / top_gain})
-        values["charge"][f"{supply:.2f}"] = transfers
+        values["charge"][f"{supply:.2f}"] = transfers(capacitance, 37.0, offset)
     return values
 
 
-def lines(temperature):
-    return VBE - 0.002 * (temperature - 35), DELTA * (temperature + 273.15) / 308.15
+def ideal_steps(temperature):
+    """Mean steps of the two bit values over a rotation of ideal blocks: Q0 and Q1 over Cint."""
+    vbe, delta = lines(temperature)
+    return (108 * delta - 9 * vbe) / CINT, (90 * delta - 10 * vbe) / CINT
 
 
 def test_ideal_blocks_give_the_multi_ratio_balance():
@@ -44,7 +57,7 @@ def test_ideal_blocks_give_the_multi_ratio_balance():
         vbe, delta = lines(temperature)
         mu = 18 * delta / (vbe + 18 * delta)
         assert loop.balance(temperature) == pytest.approx(15 * mu - 9, abs=1e-12)
-        code, _ = loop.convert(temperature)
+        code = loop.convert(temperature).code
         assert abs(code - (255 * (15 * mu - 9) + 0.5)) <= 1
 
 
@@ -72,14 +85,14 @@ def test_offset_moves_the_halves_oppositely_and_the_chop_cancels_it(sign):
     clean = model.Loop(model.Blocks(ideal()))
     shifted = model.Loop(model.Blocks(ideal(offset=sign * 2e-3)))
     assert shifted.offset == pytest.approx(sign * 2e-3)
-    code_clean, bits_clean = clean.convert(37.0)
-    code_shifted, bits_shifted = shifted.convert(37.0)
-    first_clean, second_clean = half_counts(bits_clean)
-    first, second = half_counts(bits_shifted)
+    conversion_clean = clean.convert(37.0)
+    conversion = shifted.convert(37.0)
+    first_clean, second_clean = half_counts(conversion_clean.bits)
+    first, second = half_counts(conversion.bits)
     # a positive charge raises the state, so more ones follow in the first half and fewer in the second
     assert sign * (first - first_clean) >= 2
     assert sign * (second - second_clean) <= -2
-    assert abs(code_shifted - code_clean) <= 1
+    assert abs(conversion.code - conversion_clean.code) <= 1
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -126,12 +139,137 @@ def test_equation_reads_its_own_fit_back():
         assert equation.temperature(loop.balance(temperature)) == pytest.approx(temperature, abs=0.01)
 
 
-def test_supply_shift_is_zero_for_equal_charges_and_follows_a_shift():
+def test_residue_keeps_the_lines_disturbance_by_the_array():
+    # LINE_L of the bit 1 transfer 26 uV above the core deck's: the step loses (gD + gV) 26 uV,
+    # with gD + gV = 100 units over Cint for bit 1
     values = ideal()
+    capacitance = values["block_capacitance"]
+    values["charge"]["1.20"] = transfers(capacitance, 37.0, disturbance=(0.0, 26e-6, 0.0))
+    block_parameters = model.Blocks(values)
+    assert block_parameters.residue(1, 1.2) == pytest.approx(-100 / CINT * 26e-6, rel=1e-9)
+    assert block_parameters.residue(0, 1.2) == pytest.approx(0.0, abs=1e-15)
+    zero, one = ideal_steps(37.0)
+    one -= 100 / CINT * 26e-6
+    assert model.Loop(block_parameters).balance(37.0) == pytest.approx(zero / (zero - one), abs=1e-12)
+    assert model.Loop(block_parameters).balance(37.0) < model.Loop(model.Blocks(ideal())).balance(37.0) - 5e-4
+
+
+def test_residue_is_carried_over_temperature_in_the_nominal_run():
+    values = ideal()
+    capacitance = values["block_capacitance"]
+    raised = 40e-6
+    values["charge_temperatures"] = {"25": transfers(capacitance, 25.0),
+                                     "45": transfers(capacitance, 45.0, disturbance=(0.0, raised, 0.0))}
+    block_parameters = model.Blocks(values)
+    loop = model.Loop(block_parameters)
+    held = model.Loop(block_parameters, carried=False)
+    full = -100 / CINT * raised
+    assert loop.residue(1, 45.0) == pytest.approx(full, rel=1e-9)
+    assert loop.residue(1, 41.0) == pytest.approx(full / 2, rel=1e-9)
+    assert loop.residue(1, 30.0) == pytest.approx(0.0, abs=1e-15)
+    assert held.residue(1, 45.0) == pytest.approx(0.0, abs=1e-15)
+    zero, one = ideal_steps(45.0)
+    assert loop.balance(45.0) == pytest.approx(zero / (zero - one - full), abs=1e-12)
+    assert loop.balance(37.0) == pytest.approx(held.balance(37.0), abs=1e-12)
+    # another supply has its 37 C transient only
+    assert model.Loop(block_parameters, supply=1.3).residue(1, 45.0) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_garbled_charge_transients_fail():
+    values = ideal()
+    del values["charge"]["1.20"][2]["step"]
+    with pytest.raises(model.ModelError):
+        model.Blocks(values)
+    values = ideal()
+    values["charge_temperatures"] = {"45": values["charge"]["1.20"][:2]}
+    with pytest.raises(model.ModelError):
+        model.Blocks(values)
+    values = ideal()
+    values["charge"]["1.10"][1]["line_low"] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.Blocks(values)
+    with pytest.raises(model.ModelError):
+        model.Blocks(ideal()).residue(0, 1.2, 45.0)
+
+
+def test_supply_shift_is_zero_for_equal_charges_and_follows_a_shift():
     equation = model.Equation([0.0, 40.0, 0.0])
-    shift, _ = model.supply_shift(model.Blocks(values), equation)
+    shift, _ = model.supply_shift(model.Blocks(ideal()), equation)
     assert shift == pytest.approx(0.0, abs=1e-12)
-    values["charge"]["1.30"][blocks.MEASURED[0]]["step"] *= 1.001
-    shift, (low, high) = model.supply_shift(model.Blocks(values), equation)
-    assert shift == pytest.approx(40.0 * abs(high - low))
-    assert shift == pytest.approx(0.01, rel=0.01)
+    # 20 uV more in the bit 0 transfer at one end of the range, either end
+    zero, one = ideal_steps(37.0)
+    expected = 40.0 * abs((zero + 20e-6) / (zero + 20e-6 - one) - zero / (zero - one))
+    for label in ("1.30", "1.10"):
+        values = ideal()
+        values["charge"][label][blocks.MEASURED[0]]["step"] += 20e-6
+        shift, (low, high) = model.supply_shift(model.Blocks(values), equation)
+        assert shift == pytest.approx(expected, rel=1e-6)
+        assert shift == pytest.approx(40.0 * abs(high - low))
+        assert (high > low) == (label == "1.30")
+    assert expected == pytest.approx(40.0 * 20e-6 * -one / (zero - one) ** 2, rel=1e-3)
+
+
+def test_supply_shift_leaves_out_the_offset_and_averages_the_rotation():
+    equation = model.Equation([0.0, 40.0, 0.0])
+    values = ideal()
+    values["charge"]["1.30"] = transfers(values["block_capacitance"], 37.0, offset=3e-3)
+    shift, _ = model.supply_shift(model.Blocks(values), equation)
+    assert shift == pytest.approx(0.0, abs=1e-9)
+    # a large A block of column 0 sits in both measured transfers; over the rotation it counts once in twelve
+    a_units = [9.0] * 12
+    a_units[0] = 9.09
+    values = ideal(a_units)
+    shift, (low, _) = model.supply_shift(model.Blocks(values), equation)
+    assert shift == pytest.approx(0.0, abs=1e-12)
+    assert low == pytest.approx(model.Loop(model.Blocks(values)).balance(37.0), abs=1e-12)
+    single = values["charge"]["1.10"]
+    zero, one = single[blocks.MEASURED[0]]["step"], single[blocks.MEASURED[1]]["step"]
+    assert abs(low - zero / (zero - one)) > 1e-4
+
+
+def test_fine_balance_of_a_conversion_resolves_its_balance():
+    assert model.fine_balance(64, 0.01, 128, 0.02, -0.015) == pytest.approx(0.5 + 0.01 / (128 * 0.035), abs=1e-15)
+    for offset in (0.0, 2e-3, -2e-3):
+        loop = model.Loop(model.Blocks(ideal(offset=offset)))
+        zero, one = ideal_steps(37.0)
+        for length in (128, 256):
+            conversion = loop.convert(37.0, length=length)
+            fine = model.fine_balance(conversion.code, conversion.state, length, zero, one)
+            assert fine == pytest.approx(loop.balance(37.0), abs=1e-12)
+            assert abs(conversion.code / length - loop.balance(37.0)) > 1e-4
+    with pytest.raises(model.ModelError):
+        model.fine_balance(64, 0.01, 128, -0.015, 0.02)
+    with pytest.raises(model.ModelError):
+        model.fine_balance(130, 0.01, 128, 0.02, -0.015)
+
+
+def test_systematic_error_is_trimmed_at_37_c():
+    loop = model.Loop(model.Blocks(ideal()))
+    temperatures = np.arange(25.0, 46.0)
+    equation = model.Equation.fit(loop, temperatures)
+    trim, errors = model.systematic_error(loop, equation, temperatures)
+    assert np.abs(errors).max() < 0.01
+    shifted = model.Equation([equation.coefficients[0] + 0.5] + equation.coefficients[1:])
+    trim_shifted, errors_shifted = model.systematic_error(loop, shifted, temperatures)
+    assert trim_shifted == pytest.approx(trim - 0.5, abs=1e-12)
+    assert errors_shifted == pytest.approx(errors, abs=1e-12)
+    # a reading 1% steep errs by 1% of the distance from 37 C, of either sign on either side
+    steep = model.Equation([value * 1.01 for value in equation.coefficients])
+    _, errors_steep = model.systematic_error(loop, steep, temperatures)
+    assert errors_steep[0] == pytest.approx(-0.12, abs=0.01)
+    assert errors_steep[-1] == pytest.approx(0.08, abs=0.01)
+
+
+def test_reading_error_and_trim_noise_follow_the_noise():
+    values = ideal()
+    equation = model.Equation.fit(model.Loop(model.Blocks(values)), np.arange(25.0, 46.0))
+    _, _, quiet = model.reading_error(model.Blocks(values), equation)
+    # without noise a reading errs by its quantization, one code at most
+    code_step = equation.slope(0.5) / 255
+    assert 0.5 * code_step < np.abs(quiet).max() < 1.1 * code_step
+    assert model.trim_noise(model.Blocks(values), equation, draws=5) == pytest.approx(0.0, abs=1e-12)
+    values["noise_phase1"] = 2e-3 / (sum(values["block_capacitance"]) / CINT)
+    _, _, noisy = model.reading_error(model.Blocks(values), equation)
+    assert np.abs(noisy).max() > np.abs(quiet).max()
+    spread = model.trim_noise(model.Blocks(values), equation, draws=20)
+    assert 0.01 < spread < 0.2
