@@ -61,7 +61,13 @@ def fine_figures(columns, length, code):
     if ones[0] or ones.sum() != code:
         raise measure.MeasureError(f"the integrator took {ones.sum()} bit 1 steps (cycle 0 "
                                    f"{'among them' if ones[0] else 'a bit 0'}) against code {code}")
-    step_zero, step_one = steps[~ones].mean(), steps[ones].mean()
+    # the offset shifts both steps alike within a chop state, so each half gives its own difference
+    halves = np.arange(length) < length // 2
+    if any(not np.any(ones & half) or not np.any(~ones & half) for half in (halves, ~halves)):
+        raise measure.MeasureError("a half of the conversion holds steps of one bit value only")
+    spread = np.mean([steps[~ones & half].mean() - steps[ones & half].mean() for half in (halves, ~halves)])
+    step_zero = steps[~ones].mean()
+    step_one = step_zero - spread
     try:
         fine = model.fine_balance(code, states[-1] - reset, length, step_zero, step_one)
     except model.ModelError as error:

@@ -1,8 +1,10 @@
 """Block simulations behind the model: one ngspice run at the corner and mismatch sample that signoff sets.
 
 The deck holds the bias, core, array, bostra_sc, OTA and clock generator as they are wired in bostra_top,
-plus a second bias and comparator for the comparator offset. One netlist carries one set of mismatch
-draws, so the unit capacitances, the core voltages and the charges below all belong to the same sample.
+plus a second bias and comparator for the comparator offset. The kit's libraries draw the mismatch of
+each device as ngspice expands the netlist, in the order of the instances, so a deck gives a device the
+draw of a sample only for the instances that precede it. Every deck that holds the core therefore starts
+with the bias and the core, and the core lines, the charges and the noise belong to one draw of them.
 """
 
 import json
@@ -42,7 +44,8 @@ VCM_RANGE = (0.3, 0.55)
 SUPPLIES = (1.1, 1.3)
 TRANSIENT_TEMP = 37.0
 # the nominal run repeats the charge transient at the corner supply at both ends of the span, because
-# the array's off switches disturb the lines more as the temperature rises
+# the array's off switches disturb the lines more as the temperature rises, and at both ends of the
+# supply range with CHOP high, so that the supply shift takes the offset out as a conversion does
 SPAN_TEMPS = (25.0, 45.0)
 RESULT = "blocks.json"
 
@@ -151,8 +154,14 @@ OTA_LOAD = "XMota iota iota vdda vdda sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p p
 COMPARATOR_LOAD = "XMcmp icmp icmp vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 
 
-def deck_head(title, header, netlist, supply, loads, label="* supply, enable and bias"):
-    """Title, the corner and cells of signoff, options, and the supply with an enabled bias and its loads."""
+CORE = "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core"
+
+
+def deck_head(title, header, netlist, supply, loads, label="* supply, enable and bias", core=True):
+    """Title, the corner and cells of signoff, options, and the supply with an enabled bias, the core and loads.
+
+    The core follows the bias directly, so that both take the same mismatch draws in every deck.
+    """
     return [
         title,
         f".include {header}",
@@ -163,6 +172,7 @@ def deck_head(title, header, netlist, supply, loads, label="* supply, enable and
         supply,
         "Ren vdda en 100k",
         "Xbias vdda 0 en vbp vbpc vcm iota icmp bostra_bias",
+        *([CORE] if core else []),
         *loads,
     ]
 
@@ -184,7 +194,8 @@ def core_deck(header, netlist, temperatures):
         change = CORE_SETTLE_US + state * STATE_US
         state_points += [(change, state - 1), (change + 0.01, state)]
     lines = deck_head("model core: core lines over DEM state and temperature", header, netlist,
-                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [OTA_LOAD, COMPARATOR_LOAD])
+                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [OTA_LOAD, COMPARATOR_LOAD],
+                      "* supply, enable, bias and core")
     lines += [
         "",
         "* DEM state as a node voltage: states 0 to 6 put source k alone on transistor A, 7 to 13 are the",
@@ -196,7 +207,6 @@ def core_deck(header, netlist, temperatures):
                      f" : (abs(v(state) - {index}) < 0.5 ? 1 : 0))")
     lines += [
         "Bswap swap 0 V=v(vdda)*(v(state) > 6.5 ? 1 : 0)",
-        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
         "",
         ".control",
         "set wr_singlescale",
@@ -223,7 +233,7 @@ def comparator_deck(header, netlist):
     dc sweep, from an op that starts VCM where the bias holds it and is checked.
     """
     return "\n".join(deck_head("model comparator: offset of the comparator", header, netlist, "Vdda vdda 0 {vdd}",
-                                [OTA_LOAD], "* supply, enable and the comparator's bias") + [
+                                [OTA_LOAD], "* supply, enable and the comparator's bias", core=False) + [
         "",
         "* strobe held open, inputs about vcm",
         "Vdiff diff 0 0",
@@ -273,9 +283,8 @@ def comparator_offset(path):
 
 
 def integrator():
-    """Core, array, bostra_sc and OTA as wired in bostra_top."""
+    """Array, bostra_sc and OTA as wired in bostra_top, on the core of deck_head."""
     return [
-        "Xcore vdda 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 swap line_l line_h 0 bostra_core",
         "Xarray vdda 0 top line_l line_h 0 ph1b ph2 ph2b "
         + " ".join(f"d{block}" for block in range(BLOCKS)) + " "
         + " ".join(f"v{block}" for block in range(BLOCKS)) + " bostra_array",
@@ -286,21 +295,24 @@ def integrator():
     ]
 
 
-def charge_file(supply, temperature=TRANSIENT_TEMP):
+def charge_file(supply, temperature=TRANSIENT_TEMP, chop=0):
+    if chop:
+        return f"charge_{supply:.2f}_chop.txt"
     if temperature == TRANSIENT_TEMP:
         return f"charge_{supply:.2f}.txt"
     return f"charge_{supply:.2f}_{temperature:g}c.txt"
 
 
-def charge_deck(header, netlist, supplies, units, temperatures=()):
+def charge_deck(header, netlist, supplies, units, temperatures=(), chopped=()):
     """The integrator from its supply ramp through the cycles of TRANSIENT_BITS, for the charge of each bit value.
 
-    The transient runs at 37 C at each of the supplies, then at the first supply at each of temperatures.
+    The transient runs at 37 C at each of the supplies, then at the first supply at each of temperatures,
+    then with CHOP high at 37 C at each of chopped.
     """
     cycles = transient_cycles()
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
     lines = deck_head("model charge: unit capacitances and the charge of each bit value into cint", header, netlist,
-                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD])
+                      f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD], "* supply, enable, bias and core")
     lines += [
         "",
         "* clock",
@@ -320,7 +332,8 @@ def charge_deck(header, netlist, supplies, units, temperatures=()):
     lines += [
         f"Vrst rst_src 0 pwl(0 {{vdd}} {reset_fall:.3f}u {{vdd}} {reset_fall + 0.005:.3f}u 0)",
         "Rrst rst_src rst 2k",
-        "Vchop chop 0 0",
+        ".param chop_level=0",
+        "Vchop chop 0 {chop_level*vdd}",
         "",
         "* integrator, as in bostra_top",
         *integrator(),
@@ -331,15 +344,17 @@ def charge_deck(header, netlist, supplies, units, temperatures=()):
     ]
     end = FIRST_RISE_US + (len(TRANSIENT_BITS) - 1) * PERIOD_US + PERIOD_US / 2 - 0.5
     probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
-    runs = [(level, TRANSIENT_TEMP) for level in supplies] + [(supplies[0], temperature) for temperature in temperatures]
-    for index, (level, temperature) in enumerate(runs):
+    runs = [(level, TRANSIENT_TEMP, 0) for level in supplies]
+    runs += [(supplies[0], temperature, 0) for temperature in temperatures]
+    runs += [(level, TRANSIENT_TEMP, 1) for level in chopped]
+    for index, (level, temperature, chop) in enumerate(runs):
         if index:
-            lines += [f"alterparam vdd={level}", "reset"]
+            lines += [f"alterparam vdd={level}", f"alterparam chop_level={chop}", "reset"]
         lines += [
             f"option temp={temperature}",
             f"save {probes}",
             f"tran 0.1u {end:.1f}u 0 {MAX_STEP_US}u",
-            f"wrdata {charge_file(level, temperature)} {probes}",
+            f"wrdata {charge_file(level, temperature, chop)} {probes}",
         ]
         if not index:
             lines += ["", "* unit capacitances of this sample", "echo \"block capacitance\" > units.txt"]
@@ -367,7 +382,8 @@ def noise_deck(header, netlist, nodesets=None):
     levels = select_levels(cycle.source, cycle.swap)
     phase_one = {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph2": 0, "ph2b": 1, "ph2e": 0}
     lines = deck_head("model noise: noise of the integrator in each phase, an estimate from .noise", header, netlist,
-                      f"Vdda vdda 0 dc {{vdd}} pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD])
+                      f"Vdda vdda 0 dc {{vdd}} pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD],
+                      "* supply, enable, bias and core")
     lines += [
         "",
         "* phase and logic lines of cycle 0, phase 1 with the reset open",
@@ -482,11 +498,12 @@ def run(folder, name, text):
             raise SimulationError(f"ngspice printed '{sign}' ({name}.log)")
 
 
-def simulate(folder, header, netlist, supply, supplies, temperatures, transient_temperatures=()):
+def simulate(folder, header, netlist, supply, supplies, temperatures, transient_temperatures=(), chopped=()):
     """Run the model decks in folder and return the block parameters that they measured.
 
-    supplies lists the supplies of the charge transient at 37 C, the corner supply first, and
-    transient_temperatures the further temperatures of the charge transient at the corner supply.
+    supplies lists the supplies of the charge transient at 37 C, the corner supply first,
+    transient_temperatures the further temperatures of the charge transient at the corner supply, and
+    chopped the supplies at which it runs again at 37 C with CHOP high.
     """
     if not supplies or supplies[0] != supply:
         raise SimulationError("the charge transient must run at the corner supply first")
@@ -495,10 +512,10 @@ def simulate(folder, header, netlist, supply, supplies, temperatures, transient_
         handle.write(spiceinit())
     run(folder, "model_core", core_deck(header, netlist, temperatures))
     run(folder, "model_comparator", comparator_deck(header, netlist))
-    run(folder, "model_charge", charge_deck(header, netlist, supplies, units, transient_temperatures))
+    run(folder, "model_charge", charge_deck(header, netlist, supplies, units, transient_temperatures, chopped))
     run(folder, "model_settle", noise_deck(header, netlist))
     run(folder, "model_noise", noise_deck(header, netlist, settled_nodes(os.path.join(folder, "settled.txt"))))
-    return read(folder, wiring, supply, supplies, temperatures, transient_temperatures)
+    return read(folder, wiring, supply, supplies, temperatures, transient_temperatures, chopped)
 
 
 def read_columns(path):
@@ -566,7 +583,7 @@ def transfers(columns):
     return result
 
 
-def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=()):
+def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=(), chopped=()):
     units = read_columns(os.path.join(folder, "units.txt"))
     capacitance = [0.0] * BLOCKS
     counts = [0] * BLOCKS
@@ -592,6 +609,8 @@ def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=
         charge[f"{level:.2f}"] = transfers(read_columns(os.path.join(folder, charge_file(level))))
     span_charge = {f"{temperature:g}": transfers(read_columns(os.path.join(folder, charge_file(supply, temperature))))
                    for temperature in transient_temperatures}
+    chopped_charge = {f"{level:.2f}": transfers(read_columns(os.path.join(folder, charge_file(level, chop=1))))
+                      for level in chopped}
 
     values = {
         "supply": supply,
@@ -606,4 +625,6 @@ def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=
     }
     if span_charge:
         values["charge_temperatures"] = span_charge
+    if chopped_charge:
+        values["charge_chopped"] = chopped_charge
     return values

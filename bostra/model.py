@@ -91,6 +91,9 @@ class Blocks:
         # the nominal run adds transients at other temperatures, at the corner supply only
         for label, transfers in values.get("charge_temperatures", {}).items():
             self.charge[(round(self.supply, 2), float(label))] = self.checked(transfers, f"{label} C")
+        # and at both ends of the supply range with CHOP high
+        self.chopped = {round(float(label), 2): self.checked(transfers, f"{label} V with CHOP high")
+                        for label, transfers in values.get("charge_chopped", {}).items()}
 
     @staticmethod
     def checked(transfers, label):
@@ -143,18 +146,31 @@ class Blocks:
         transfers = self.transfers(supply, temperature)
         return -self.top_gain * np.mean([transfers[index]["sum_difference"] for index in blocks.MEASURED.values()])
 
-    def residue(self, bit, supply, temperature=blocks.TRANSIENT_TEMP):
+    def residue(self, bit, supply, temperature=blocks.TRANSIENT_TEMP, chopped=False):
         """What the transient moved beyond the line terms and the offset, for one bit value.
 
         The line terms are those of the core deck, which has no array, so what the array does to the
-        lines in the transient stays in the residue.
+        lines in the transient stays in the residue. With chopped the offset leaves as the mean of the
+        37 C transients in both chop states, and otherwise as the estimate of offset_step.
         """
         index = blocks.MEASURED[bit]
         transfer = self.transfers(supply, temperature)[index]
         cycle = blocks.transient_cycles()[index]
         gain_d, gain_v = self.gains(cycle.d, cycle.v)
         vbe, delta = self.lines(cycle.source, cycle.swap, temperature)
-        return transfer["step"] - (gain_d * delta - gain_v * vbe) - self.offset_step(supply, temperature)
+        lines = gain_d * delta - gain_v * vbe
+        if not chopped:
+            return transfer["step"] - lines - self.offset_step(supply, temperature)
+        if temperature != blocks.TRANSIENT_TEMP or round(supply, 2) not in self.chopped:
+            raise ModelError(f"no charge transient with CHOP high at {supply} V and {temperature} C")
+        return 0.5 * (transfer["step"] + self.chopped[round(supply, 2)][index]["step"]) - lines
+
+    def chopped_offset_step(self, supply):
+        """Half the change of the step between the chop states, mean of both bit values."""
+        if round(supply, 2) not in self.chopped:
+            raise ModelError(f"no charge transient with CHOP high at {supply} V")
+        low, high = self.transfers(supply), self.chopped[round(supply, 2)]
+        return float(np.mean([0.5 * (low[index]["step"] - high[index]["step"]) for index in blocks.MEASURED.values()]))
 
     def noise_sigma(self):
         """Estimated noise per cycle in volts on Cint, from the two .noise solves (an estimate)."""
@@ -182,14 +198,18 @@ class Loop:
 
     With carried set the residue follows the charge transients at every temperature that the block
     parameters hold at this supply; without it the residue of the 37 C transient serves every temperature.
+    With chopped the residue is that of the 37 C transients in both chop states.
     """
 
-    def __init__(self, block_parameters, supply=None, noise=False, offsets=True, carried=True):
+    def __init__(self, block_parameters, supply=None, noise=False, offsets=True, carried=True, chopped=False):
         self.blocks = block_parameters
         self.supply = block_parameters.supply if supply is None else supply
-        temperatures = block_parameters.transient_temperatures(self.supply) if carried else [blocks.TRANSIENT_TEMP]
+        if carried and not chopped:
+            temperatures = block_parameters.transient_temperatures(self.supply)
+        else:
+            temperatures = [blocks.TRANSIENT_TEMP]
         self.residue_temperatures = np.array(temperatures, dtype=float)
-        self.residues = [np.array([block_parameters.residue(bit, self.supply, temperature)
+        self.residues = [np.array([block_parameters.residue(bit, self.supply, temperature, chopped)
                                    for temperature in temperatures]) for bit in (0, 1)]
         self.offset = block_parameters.offset_step(self.supply) if offsets else 0.0
         self.threshold = block_parameters.comparator_offset if offsets else 0.0
@@ -328,14 +348,16 @@ def trim_noise(block_parameters, equation, seed=SEED, draws=TRIM_DRAWS):
     return float(np.std(trims, ddof=1))
 
 
-def supply_shift(block_parameters, equation):
+def supply_shift(block_parameters, equation, chopped=True):
     """Shift of the balance between 1.1 and 1.3 V at 37 C, in degrees.
 
     Each balance is that of Loop.balance at the supply, over the BDWA rotation, the seven sources and the
-    swap of each bit value, with the residue of the charge transient at that supply and without the
-    offset's charge, which the chop cancels in every conversion.
+    swap of each bit value, with the residue of the charge transients at that supply and without the
+    offset's charge, which the chop cancels in every conversion. With chopped the offset leaves through
+    the transients in both chop states, and otherwise through its estimate from the summing nodes.
     """
-    balances = [Loop(block_parameters, supply=supply).balance(TRIM_TEMPERATURE) for supply in blocks.SUPPLIES]
+    balances = [Loop(block_parameters, supply=supply, chopped=chopped).balance(TRIM_TEMPERATURE)
+                for supply in blocks.SUPPLIES]
     return abs(balances[1] - balances[0]) * abs(equation.slope(np.mean(balances))), balances
 
 
@@ -365,7 +387,8 @@ def simulate_corner(temperatures):
     # range and of the temperature span
     supplies = [supply] if sample else [supply] + [level for level in blocks.SUPPLIES if level != supply]
     span_temperatures = () if sample else blocks.SPAN_TEMPS
-    values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures, span_temperatures)
+    chopped = () if sample else blocks.SUPPLIES
+    values = blocks.simulate(folder, header, netlist, supply, supplies, temperatures, span_temperatures, chopped)
     with open(os.path.join(folder, "blocks.json"), "w") as handle:
         json.dump(values, handle, indent=1)
     return folder, Blocks(values), sample
@@ -397,12 +420,17 @@ def figures(folder, block_parameters, sample):
     if len(loop.residue_temperatures) > 1:
         # what carrying the residue over temperature changes against the 37 C residue alone
         _, held = systematic_error(Loop(block_parameters, carried=False), equation, temperatures)
-        values["line_disturbance_c"] = float(np.abs(errors - held).max())
+        values["residue_over_temperature_c"] = float(np.abs(errors - held).max())
     if not sample:
         shift, balances = supply_shift(block_parameters, equation)
         values["supply_shift_c"] = shift
         values["balance_1v1"] = balances[0]
         values["balance_1v3"] = balances[1]
+        values["supply_shift_estimated_offset_c"] = supply_shift(block_parameters, equation, chopped=False)[0]
+        for supply in blocks.SUPPLIES:
+            label = f"{supply:.1f}".replace(".", "v")
+            values[f"ota_offset_step_{label}_mv"] = 1e3 * block_parameters.offset_step(supply)
+            values[f"ota_offset_step_chopped_{label}_mv"] = 1e3 * block_parameters.chopped_offset_step(supply)
     record = {"trim_c": trim, "temperatures": list(temperatures), "errors_c": list(errors),
               "reading_trim_c": reading_trim, "reading_errors_c": list(reading_errors),
               "codes": [loop.convert(temperature).code for temperature in temperatures]}

@@ -42,6 +42,7 @@ def ideal(a_units=None, offset=0.0, supplies=(1.1, 1.2, 1.3)):
               "comparator_offset": 0.0, "noise_phase1": 0.0, "noise_phase2": 0.0, "core": core, "charge": {}}
     for supply in supplies:
         values["charge"][f"{supply:.2f}"] = transfers(capacitance, 37.0, offset)
+    values["charge_chopped"] = {f"{supply:.2f}": transfers(capacitance, 37.0, -offset) for supply in (1.1, 1.3)}
     return values
 
 
@@ -196,25 +197,39 @@ def test_supply_shift_is_zero_for_equal_charges_and_follows_a_shift():
     equation = model.Equation([0.0, 40.0, 0.0])
     shift, _ = model.supply_shift(model.Blocks(ideal()), equation)
     assert shift == pytest.approx(0.0, abs=1e-12)
-    # 20 uV more in the bit 0 transfer at one end of the range, either end
+    # 20 uV more in the bit 0 transfer at one end of the range in both chop states, either end
     zero, one = ideal_steps(37.0)
     expected = 40.0 * abs((zero + 20e-6) / (zero + 20e-6 - one) - zero / (zero - one))
     for label in ("1.30", "1.10"):
         values = ideal()
         values["charge"][label][blocks.MEASURED[0]]["step"] += 20e-6
-        shift, (low, high) = model.supply_shift(model.Blocks(values), equation)
-        assert shift == pytest.approx(expected, rel=1e-6)
-        assert shift == pytest.approx(40.0 * abs(high - low))
-        assert (high > low) == (label == "1.30")
+        values["charge_chopped"][label][blocks.MEASURED[0]]["step"] += 20e-6
+        for chopped in (True, False):
+            shift, (low, high) = model.supply_shift(model.Blocks(values), equation, chopped)
+            assert shift == pytest.approx(expected, rel=1e-6)
+            assert shift == pytest.approx(40.0 * abs(high - low))
+            assert (high > low) == (label == "1.30")
     assert expected == pytest.approx(40.0 * 20e-6 * -one / (zero - one) ** 2, rel=1e-3)
 
 
 def test_supply_shift_leaves_out_the_offset_and_averages_the_rotation():
     equation = model.Equation([0.0, 40.0, 0.0])
     values = ideal()
-    values["charge"]["1.30"] = transfers(values["block_capacitance"], 37.0, offset=3e-3)
+    capacitance = values["block_capacitance"]
+    values["charge"]["1.30"] = transfers(capacitance, 37.0, offset=3e-3)
+    values["charge_chopped"]["1.30"] = transfers(capacitance, 37.0, offset=-3e-3)
+    for chopped in (True, False):
+        shift, _ = model.supply_shift(model.Blocks(values), equation, chopped)
+        assert shift == pytest.approx(0.0, abs=1e-9)
+    assert model.Blocks(values).chopped_offset_step(1.3) == pytest.approx(3e-3, rel=1e-9)
+    # the summing nodes read 10% less offset than the steps carry: only the estimate sees 0.3 mV more
+    for transfer in values["charge"]["1.30"]:
+        transfer["sum_difference"] *= 0.9
     shift, _ = model.supply_shift(model.Blocks(values), equation)
     assert shift == pytest.approx(0.0, abs=1e-9)
+    zero, one = ideal_steps(37.0)
+    estimated, _ = model.supply_shift(model.Blocks(values), equation, chopped=False)
+    assert estimated == pytest.approx(40.0 * abs((zero + 3e-4) / (zero - one) - zero / (zero - one)), rel=1e-6)
     # a large A block of column 0 sits in both measured transfers; over the rotation it counts once in twelve
     a_units = [9.0] * 12
     a_units[0] = 9.09
@@ -225,6 +240,17 @@ def test_supply_shift_leaves_out_the_offset_and_averages_the_rotation():
     single = values["charge"]["1.10"]
     zero, one = single[blocks.MEASURED[0]]["step"], single[blocks.MEASURED[1]]["step"]
     assert abs(low - zero / (zero - one)) > 1e-4
+
+
+def test_supply_shift_without_the_chopped_transients_fails():
+    values = ideal()
+    del values["charge_chopped"]["1.10"]
+    with pytest.raises(model.ModelError):
+        model.supply_shift(model.Blocks(values), model.Equation([0.0, 40.0, 0.0]))
+    values = ideal()
+    values["charge_chopped"]["1.30"] = values["charge_chopped"]["1.30"][1:]
+    with pytest.raises(model.ModelError):
+        model.Blocks(values)
 
 
 def test_fine_balance_of_a_conversion_resolves_its_balance():
