@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from bostra import agree, measure
+from bostra import agree, measure, model
+from test_model import ideal
 
 PERIOD = measure.PERIOD
 START = 17 * PERIOD
@@ -87,3 +88,16 @@ def test_missing_or_garbled_samples_fail(tmp_path):
     (tmp_path / "samples.txt").write_text("time v(vdda) v(rst)\n0 1.2 1.2\n1e-6 1.2 1.2\n")
     with pytest.raises(measure.MeasureError, match="no column"):
         agree.transistor_figures(str(tmp_path))
+
+
+def test_agreement_figures_against_the_model_balance(tmp_path):
+    block_parameters = model.Blocks(ideal())
+    balance = model.Loop(block_parameters).balance(agree.TEMPERATURE)
+    for offset in (4e-4, -4e-4):
+        transistors = {"code": 70, "mu_prime_fine": balance + offset, "final_state_mv": 0.1, "step_zero_mv": 19.5,
+                       "step_one_mv": -16.2, "mu_prime_pred": balance, "vbe_mv": 504.7, "dvbe_mv": 49.1}
+        figures = agree.figures(str(tmp_path), transistors, block_parameters)
+        assert figures["mu_prime_fine_diff"] == pytest.approx(4e-4, abs=1e-12)
+        assert figures["model_balance"] == pytest.approx(balance, abs=1e-15)
+        assert figures["mu_prime_fine_model"] == pytest.approx(balance, abs=1e-12)
+        assert (tmp_path / "agree.json").exists()
