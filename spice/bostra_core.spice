@@ -41,15 +41,17 @@ XMSWN2 SWAPD SWAPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 XMSWP2 SWAPD SWAPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * sensing crossbar
-* no dc current flows here, so the on-resistance adds nothing to the sampled delta-vbe
-XMLAN QA SWAPB LINE_L VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ wide for line settling
-XMLAP QA SWAPD LINE_L VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ p half covers vbe near the n threshold
-XMLBN QB SWAPD LINE_L VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLBP QB SWAPB LINE_L VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHAN QA SWAPD LINE_H VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHAP QA SWAPB LINE_H VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHBN QB SWAPB LINE_H VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMHBP QB SWAPD LINE_H VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* no dc current flows here, so the on-resistance adds nothing to the sampled delta-vbe. the devices are minimum
+* size, because the gate current of each switch with its gate at VDDA flows into the diode nodes and moves the
+* lines with the supply
+XMLAN QA SWAPB LINE_L VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ settles the lines in well under 1 us
+XMLAP QA SWAPD LINE_L VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ p half covers vbe near the n threshold
+XMLBN QB SWAPD LINE_L VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLBP QB SWAPB LINE_L VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMHAN QA SWAPD LINE_H VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMHAP QA SWAPB LINE_H VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMHBN QB SWAPB LINE_H VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMHBP QB SWAPD LINE_H VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * transistor node capacitors
 * the phase edges kick the lines while the top plate floats, and without these 200 fF the diode nodes

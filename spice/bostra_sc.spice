@@ -45,17 +45,19 @@ XMC2N CHOPD CHOPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XMC2P CHOPD CHOPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * input chopper
-* transmission gates keep the on-resistance low at 1.1 V, because the output pair sits inside the amplifier loop
-XMIAN SUMP CHOPB INP VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ straight
-XMIAP SUMP CHOPD INP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIBN SUMN CHOPB INN VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIBP SUMN CHOPD INN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMICN SUMP CHOPD INN VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ crossed
-XMICP SUMP CHOPB INN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIDN SUMN CHOPD INP VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIDP SUMN CHOPB INP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* minimum devices, because the gate current of a switch with its gate at VDDA flows into the summing node and
+* moves its common mode with the supply. they drive only the amplifier's gates
+XMIAN SUMP CHOPB INP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ straight
+XMIAP SUMP CHOPD INP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIBN SUMN CHOPB INN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIBP SUMN CHOPD INN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMICN SUMP CHOPD INN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ crossed
+XMICP SUMP CHOPB INN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIDN SUMN CHOPD INP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIDP SUMN CHOPB INP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output chopper
+* transmission gates keep the on-resistance low at 1.1 V, because the output pair sits inside the amplifier loop
 XMOAN OUTN CHOPB VON VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ straight
 XMOAP OUTN CHOPD VON VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOBN OUTP CHOPB VOP VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
