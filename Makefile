@@ -26,5 +26,6 @@ clean:
 	rm -rf build
 
 include mk/crossings.mk
+include mk/dummy.mk
 include mk/curves.mk
 include mk/linearity.mk
