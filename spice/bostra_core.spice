@@ -44,7 +44,7 @@ XMSWP2 SWAPD SWAPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 * no dc current flows here, so the on-resistance adds nothing to the sampled delta-vbe. the devices are minimum
 * size, because the gate current of each switch with its gate at VDDA flows into the diode nodes and moves the
 * lines with the supply
-XMLAN QA SWAPB LINE_L VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ settles the lines in well under 1 us
+XMLAN QA SWAPB LINE_L VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLAP QA SWAPD LINE_L VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ p half covers vbe near the n threshold
 XMLBN QB SWAPD LINE_L VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLBP QB SWAPB LINE_L VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

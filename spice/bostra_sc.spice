@@ -1,10 +1,11 @@
 .subckt bostra_sc VDDA VSSA TOP VCM SUMP SUMN INP INN OUTP OUTN VOP VON PH1 PH1E PH2E RST CHOP
 
 * top plate switches
-XMT2 TOP PH2E SUMP VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, so little charge is injected
-XMT1 TOP PH1E VCM VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ vcm near 0.4 V suits an n switch
-XMD2 DTOP PH2E SUMN VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ dummy twin of XMT2
-XMD1 DTOP PH1E VCM VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small, so little charge is injected and little gate current reaches the summing nodes in phase 2
+XMT2 TOP PH2E SUMP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMT1 TOP PH1E VCM VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ vcm near 0.4 V suits an n switch
+XMD2 DTOP PH2E SUMN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy twin of XMT2
+XMD1 DTOP PH1E VCM VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * 120-unit dummy
 XDUM0 DTOP VSSA bostra_sc_dummy_column
@@ -47,14 +48,14 @@ XMC2P CHOPD CHOPB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1
 * input chopper
 * minimum devices, because the gate current of a switch with its gate at VDDA flows into the summing node and
 * moves its common mode with the supply. they drive only the amplifier's gates
-XMIAN SUMP CHOPB INP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ straight
-XMIAP SUMP CHOPD INP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIBN SUMN CHOPB INN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIBP SUMN CHOPD INN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMICN SUMP CHOPD INN VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ crossed
-XMICP SUMP CHOPB INN VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIDN SUMN CHOPD INP VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIDP SUMN CHOPB INP VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIAN SUMP CHOPB INP VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ straight
+XMIAP SUMP CHOPD INP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIBN SUMN CHOPB INN VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIBP SUMN CHOPD INN VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMICN SUMP CHOPD INN VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ crossed
+XMICP SUMP CHOPB INN VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIDN SUMN CHOPD INP VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMIDP SUMN CHOPB INP VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output chopper
 * transmission gates keep the on-resistance low at 1.1 V, because the output pair sits inside the amplifier loop
@@ -68,9 +69,8 @@ XMODN OUTN CHOPD VOP VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XMODP OUTN CHOPB VOP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads
-* the dummy top plate carries the 79 fF that extraction finds on TOP, so the two summing nodes take the
-* same common-mode charge at every supply; with 60 fF the supply shift at ff_hot read 0.12 C
-XCWT DTOP VSSA cparasitic c=79f
+* the dummy's top plate wiring is not drawn, and the supply shift is checked with its load anywhere from 40 to 120 fF
+XCWT DTOP VSSA cparasitic c=60f
 XCWSP SUMP VSSA cparasitic c=15f
 XCWSN SUMN VSSA cparasitic c=15f
 XCWOP VOP VSSA cparasitic c=15f
