@@ -43,6 +43,7 @@ def shift_with_charges(values, charges, equation=None):
 
 def charges_at(folder, run_folder, femtofarads, values):
     """Charge transients at every supply of the run, with the wire load of DTOP set."""
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(run_folder, "header.spice")
     if not os.path.isfile(header):
