@@ -313,6 +313,10 @@ def charge_deck(header, netlist, supplies, units, temperatures=(), chopped=()):
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
     lines = deck_head("model charge: unit capacitances and the charge of each bit value into cint", header, netlist,
                       f"Vdda vdda 0 pwl(0 0 {RAMP_US}u {{vdd}})", [COMPARATOR_LOAD], "* supply, enable, bias and core")
+    if chopped:
+        # the supply shift compares steps to a few uV on Cint, and at reltol 1e-4 the steps moved by 2 to
+        # 10 uV with the order of the instances (0.006 C at ff_hot), so the nominal run solves tighter
+        lines = [line.replace("reltol=1e-4", "reltol=1e-5") for line in lines]
     lines += [
         "",
         "* clock",

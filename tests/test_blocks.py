@@ -39,3 +39,10 @@ def test_sample_charge_deck_runs_its_own_supply_only():
     deck = blocks.charge_deck("header.spice", "cells.spice", [1.1], UNITS)
     assert [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")] == ["charge_1.10.txt"]
     assert "alterparam" not in deck
+
+
+def test_only_the_nominal_charge_deck_solves_tighter():
+    nominal = blocks.charge_deck("header.spice", "cells.spice", [1.2, 1.1, 1.3], UNITS, (25.0, 45.0), (1.1, 1.3))
+    sample = blocks.charge_deck("header.spice", "cells.spice", [1.2], UNITS)
+    assert ".options method=gear reltol=1e-5" in nominal.splitlines()
+    assert ".options method=gear reltol=1e-4" in sample.splitlines()
