@@ -109,17 +109,68 @@ These cases came up while the model, its agreement bench and the rest of the log
      - ``model`` bench at every corner and sample; the failures note on the model
    * - A model that sweeps the core alone misses what the array's switches do to the lines in each cycle.
      - moderate
-     - The model subtracts the line terms of each measured transfer with the lines that the transfer saw, and keeps the rest as a charge of each bit value.
+     - The model subtracted the line terms of each measured transfer with the lines that the transfer saw. That dropped the array's effect on the lines, and the residue is now formed against the core deck's lines, see the review of the signed-off figures below.
      - ``model_agreement`` (``agree`` bench at every locked corner)
    * - The agreement figure compares two codes of 128 cycles, so one code step is 0.0079 of mu', and a model that missed by two codes would fail.
      - moderate
      - The model runs the same schedule bit for bit (``bostra/schedule.py``, the reference of the logic bench too), with the comparator offset and the chop, from blocks simulated at the same corner.
-     - ``model_agreement``
+     - ``model_agreement``, and ``model_agreement_fine``, which sees a fraction of a code (review of the signed-off figures below)
    * - The supply shift at ff_hot read 0.12 C, above the 0.1 C of the specification, because the dummy top plate carried less wiring than the extracted TOP.
      - moderate
-     - The dummy top plate carries the 79 fF that extraction finds on TOP.
+     - The dummy top plate carried the 79 fF that extraction finds on TOP. That load was set by hand and is gone, see the review of the signed-off figures below.
      - ``supply_shift`` at ff_hot
    * - The alpha_error row of ``signoff/array.toml`` could not be judged, because its bench took the integrator from ``bostra_sc``, ``bostra_ota`` and ``bostra_bias``, which are not drawn, while the configuration judges the drawn array alone.
      - moderate
-     - ``array_alone`` solves the same phase 2 gains on ``bostra_array`` alone, with one integrating capacitor on TOP. The two gains share the capacitance on TOP, so their ratio is the ratio of the charges, as into the integrator: at tt without mismatch it reads 0.03419%, against 0.03410% from the array bench with the integrator.
+     - ``array_alone`` solves the same phase 2 gains on ``bostra_array`` alone, with one integrating capacitor on TOP, and shares the core lines and the solve with the array bench. The two gains share the capacitance on TOP, so their ratio is the ratio of the charges, as into the integrator: at tt without mismatch it read 0.03419% against 0.03410% with the integrator (``signoff sim`` of each bench at tt on 3e3ca6c), and with LINE_H driven as the solve needs 0.01767% against 0.01775% (the same on 8d263cf).
+     - ``alpha_error`` of ``signoff/array.toml`` over 10 samples at each corner (``signoff sim signoff/array.toml array_alone`` on 3e3ca6c, worst 0.0519% at ss_cold, and on 4ec3b51 and 8d263cf, worst 0.0294% at tt), and ``alpha_error`` of ``signoff/bostra.toml`` with the integrator.
      - ``alpha_error`` of ``signoff/array.toml`` over 10 samples at each corner (``signoff sim signoff/array.toml array_alone``, worst 0.0519% at ss_cold), and ``alpha_error`` of ``signoff/bostra.toml`` with the integrator
+
+Review of the signed-off figures
+--------------------------------
+
+The netlists, the model, the benches and the layout were read again after the CI runs on 1adca57 and cdbfba9, and after a run of the same commit on another machine of the same kind that did not finish in time. These cases came from that reading. The runs named under Covered by are those of this change, and the CI run that repeats them is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The 256-cycle conversion took 73 minutes in CI and did not finish in 118 minutes on a machine where a device load cost twice as much, so CI ran past its 120 minutes.
+     - serious
+     - The decks set trtol back to ngspice's default of 7, which the XSPICE logic had forced to 1, and keep the clock points only where the phase chain fires. A 16-cycle deck takes 84,421 Newton iterations against 141,066, with the same code and lines as the reference runs. The models configuration gets every core.
+     - ``conv`` in 35.8 minutes (``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679), the reference comparison of the failures note on whole-circuit numerics, the CPU table in the README
+   * - The inaccuracy figures came from one conversion with noise at each degree, so their 3 sigma was mostly noise (0.34 C without mismatch) and could not see a systematic error of 0.04 C.
+     - serious
+     - inaccuracy_high and inaccuracy_low take the noise-free balance at each degree through the equation, trimmed from the noise-free balance at 37 C. The single reading has its own rows, reading_error_high and reading_error_low, and the trim's own noise is printed.
+     - ``inaccuracy_*`` and ``reading_error_*`` over 20 samples at each corner (``model`` bench)
+   * - The model's decks took different mismatch draws of the bias and the core, because the kit draws in instance order, so a sample combined the lines of one draw with the charges of another.
+     - serious
+     - Bias and core lead every model deck that holds the core, and a test keeps them there.
+     - ``tests/test_blocks.py``; ``model`` bench on every sample
+   * - The model subtracted each transfer's line terms with the lines that the transfer saw, so it dropped what the array's leakage does to the lines (about 0.085 C at ff_hot), which rises with temperature.
+     - moderate
+     - The residue is formed against the core deck's lines, and the nominal run carries it over 25, 37 and 45 C. The samples keep their 37 C residue, so the drift (0.12 C at ff_hot) stays outside their 3 sigma, as ``signoff/pending`` lists.
+     - ``model`` nominal runs (``residue_over_temperature_c``, ``signoff sim`` on f562ded); ``model_agreement_fine``
+   * - The agreement figure compared two 128-cycle codes, one code being 0.0079 of mu', so it could not see 0.002 of mu' (0.085 C).
+     - moderate
+     - The bench forms the transistor conversion's fine mu' from its code and final integrator state, and the own row model_agreement_fine holds it within 0.0025 of the model's balance at 37 C.
+     - ``model_agreement_fine`` at every locked corner (0.00032 at tt, ``signoff sim signoff/bostra.toml agree --corner tt`` on cd06a57)
+   * - The supply-shift figure took one transfer of each bit value with the OTA offset's charge, and passed at ff_hot (0.099 C) only on a dummy wire load of 79 fF set by hand, with a margin under 1 fF.
+     - serious
+     - The figure averages the rotation, the sources and the swap at each supply, with the offset removed by both chop states. The input chopper, the top switches and the sensing crossbar were narrowed, and DTOP carries its 60 fF estimate. The shift reads 0.080 C at ff_hot and 0.066 to 0.082 C over 40 to 120 fF. The 0.05 C aim and the crossing ff_wcs_1v1_70c (0.126 C) are still missed, because the drawn array's switches leak into LINE_L, and both stand in ``signoff/pending``.
+     - ``supply_shift`` at every locked corner, ``make crossings`` and ``make dummy-sweep`` (failures note on the supply shift); the fault ``bias_mirror_short``
+   * - The clip bench set its integrator at a rail with ``.ic`` during the supply ramp, and the 16-cycle wait resets it, so no conversion started from saturation, and at ss_cold and ff_hot a loop stuck at a rail would have read the clipped code.
+     - moderate
+     - A source of the bench drives 1.2 pC between the summing nodes in phase 2 of the last wait cycle, toward the rail that reads far from the ideal code, and the bench judges two back-to-back conversions after it. The measurement fails a run whose integrator was not saturated at the end of the wait. With the reset disabled the row reads 9.87 LSB.
+     - ``conversion_corners`` at every locked corner (0.130, 0 and 0 LSB, ``signoff sim signoff/bostra.toml clip`` on 375bc69)
+   * - The core bench passed a bias that had not started, reading a line error near zero on a zero-current solution.
+     - moderate
+     - The deck stops with an error unless the supply draws at least 200 nA, LINE_L lies between 0.3 and 0.9 V and delta-VBE lies within 20% of (kT/q) ln 6.
+     - ``core_line_error`` at every locked corner; the same deck with EN tied low fails
+   * - The array benches drove LINE_H through 100 kohm into about 2.2 pF, which took 0.016% off the delta gain at the 10 kHz of the solve, half of the figure at tt.
+     - minor
+     - LINE_H is driven through 20 ohm, as LINE_Z, because the gains stand for the charge of a settled phase 2.
+     - ``alpha_error`` at tt without mismatch, 0.0341% before and 0.0178% after (``signoff sim signoff/bostra.toml array --corner tt --samples 0`` on cdbfba9 and 8d263cf)

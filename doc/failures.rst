@@ -120,6 +120,104 @@ The conversion time was attacked four times, each on the 16-cycle decks at tt. W
 
 With the earlier comparator the crossing read code 2 with trtol 7 against 0 in the reference. One of the two wrong ones was decided on an integrator output of -83 mV, the comparator fault described under Comparator, and the rebuilt comparator reads 0.
 
+CI time and the whole-circuit step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI ran out of time. The 256-cycle conversion took 73 minutes in the CI run on 1adca57 and did not finish within its 118 minutes on a machine of the same kind where a device load cost twice as much, and that ``.ci/run`` took 128 minutes against the 120 that a submission may take. Device loads were 89% of the time, with about 4 Newton iterations for each time point and 19% of the time points rejected.
+
+The cost of one cycle was taken apart on the 16-cycle power deck at tt, stopped and resumed at fixed instants of cycle 17 with ``rusage`` between (3,869 iterations in the cycle, committed settings of cdbfba9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - after the edge
+     - rising edge
+     - falling edge
+   * - 0 to 20 ns (the CLK edge and the first phase edges)
+     - 343
+     - 430
+   * - 20 to 200 ns (gap ramp, phase chain, first settling)
+     - 822
+     - 714
+   * - 0.2 to 5 us (settling, CLKD, STROBE and the logic's outputs)
+     - 450
+     - 873
+   * - 5 us to the next edge
+     - 166
+     - 126
+
+Most of the iterations fall on the few events of a cycle, and few on the points of the comb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (16-cycle power deck at tt, ``benches/stimulus.py`` and the decks of cdbfba9 otherwise)
+     - Newton iterations
+     - accepted, rejected points
+     - code, predicted code, VBE, delta-VBE
+   * - as committed on cdbfba9 (points 5 ns apart to 0.2 us, trtol 1)
+     - 141,066
+     - 35,346, 6,216
+     - 5, 5.113, 522.272 mV, 47.4414 mV
+   * - 1a: points 5 ns apart only from 40 to 120 ns after the edge ends, and at 0.15 to 0.5 us
+     - 130,950
+     - 29,714, 6,464
+     - 5, 5.113, 522.272 mV, 47.4414 mV
+   * - 1b: the same with points at 0.3 and 0.5 us only
+     - 129,956
+     - 28,878, 6,560
+     - the same
+   * - 1c: points 10 ns apart to 0.2 us
+     - 131,759
+     - 29,788, 6,469
+     - 5, 5.113, 522.272 mV, 47.4413 mV
+   * - 2a: gap delays as six inverters of 0.15/0.3 um by 5 um, so that no slow ramp feeds the phase chain, and no points after the edges
+     - 139,634
+     - 27,678, 8,482
+     - 5, 5.113, 522.272 mV, 47.4413 mV
+   * - 2b: the same with points at 0.1, 0.2, 0.3 and 0.5 us
+     - 138,378
+     - 28,251, 8,259
+     - the same
+   * - 3a: reltol 2e-3 with the points of 1b
+     - 110,507
+     - 24,814, 5,295
+     - 5, 5.113, 522.272 mV, 47.4413 mV
+   * - 3b: ``itl4=6`` with the points of 1b
+     - 129,956
+     - 28,878, 6,560
+     - the same as 1b, so no step had needed six iterations
+   * - 4a: trtol 7 (``set xtrtol=7``) with the points of 1b
+     - 83,201
+     - 19,189, 2,842
+     - 5, 5.113, 522.272 mV, 47.4413 mV, 1.1735 uW
+   * - 4b: trtol 7 with the gap delays of 2a and no points
+     - 77,015
+     - 14,841, 3,924
+     - the same code and lines, but 1.828 uW against 1.176 uW
+
+The comb of attempt 1 removed a fifth of the time points and only 7% of the iterations, because points between events converge in one or two iterations. The inverter chain of attempt 2 ran through without points at tt, which shows that the slow gap ramp was what needed them, but it cost as much. Newton never needed six iterations (3b), so the rejected points are the step control's own, and a looser step control is the lever. trtol 7, which ngspice uses in every deck without XSPICE devices (the model's charge transients among them), took 41% of the iterations away. With the chain and no points (4b) the mean supply current came out 55% high while codes and lines held, so the points stay where the chain fires.
+
+The decks now take the points of the comb from 30 to 120 ns after the end of each edge, 5 ns apart, and at 0.3 and 0.5 us, and set ``xtrtol=7`` before their ``tran``. The window covers PH2E at 75 to 118 ns and PH1E at 70 to 109 ns after the start of the edge over the three corners (``signoff sim signoff/bostra.toml clkgen --corner tt,ss_cold,ff_hot`` on cdbfba9), with the gap of the crossings inside those of the corners. The reference comparison holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 16-cycle clip
+     - settings
+     - code, predicted code, VBE, delta-VBE
+     - reference
+   * - tt (clip deck of cdbfba9), ``signoff sim`` on 58c9679
+     - reltol 1e-3, trtol 7, default chgtol, KLU, 1 us cap, points 5 ns apart from 30 to 120 ns
+     - 5, 5.130, 522.281 mV, 47.4576 mV
+     - 5, 5.130, 522.281 mV, 47.4576 mV (reltol 1e-4, trtol 1, the table above)
+   * - slow MOS, wcs, 1.3 V, 0 C (clip deck of cdbfba9), ``signoff sim crossings/crossings.toml`` on 58c9679
+     - the same
+     - 0, 0, 571.309 mV, 42.9848 mV
+     - 0, 0, 571.309 mV, 42.9850 mV with the settings of cdbfba9 on the same cells
+
+The clip deck that drives the integrator to a rail before its conversions (``benches/clip.sp``) first stopped at ss_cold at 3.75001 ms, 10 ns into a falling CLK edge in cycle 13 of the first conversion, with "timestep too small" naming ``xdut.xbias.xqs1`` after rhigh vmax warnings in the retries, the runaway iterate described above (117,028 iterations, settings of cdbfba9). With the kick 4 us earlier the same corner ran to its end (``signoff sim signoff/bostra.toml clip --corner ss_cold`` on 8d263cf, 192,675 iterations), and with the present settings too (on 375bc69, 108,745 iterations).
+
 OTA
 ---
 
@@ -216,6 +314,53 @@ The core lines were first swept over temperature inside each DEM state, fourteen
 The first charge transient took its two charges from cycle 0 (bit 0) and cycle 1 (bit 1). In cycle 1 LINE_L sat 26 uV above its value in cycles 0 and 2 at ff_hot, and 37 uV at ss_cold 1.3 V, because the array's off switches leak into the 0.6 Mohm diode node in a pattern that follows the bit value. The charges now come from cycles 1 and 2, and the model subtracts the line terms of each transfer with the lines that the transfer itself saw.
 
 The supply shift of the balance read 0.109 C at ff_hot with cycles 0 and 1, and 0.125 C with cycles 1 and 2, against the 0.1 C of the specification, while tt read 0.023 C and ss_cold 0.061 C. Both transfers lost about 100 uV on Cint from 1.1 V to 1.3 V, whatever the bit value. A run at reltol 1e-5 read the same balances to 4e-5, so it is no numerical effect. The four top-plate switches at the minimum width of 0.15 um changed the shift by less than 2%, so the charge of those switches is not its cause. The line voltages explain about 0.075 C (delta-VBE falls by 20 to 26 uV and VBE rises by 33 to 40 uV from 1.1 V to 1.3 V in the transient, against 5 uV and 15 uV at dc). The rest came from the common-mode charge of the summing nodes. The dummy top plate carried a 60 fF wire estimate, while the extracted TOP carries 58 fF to the bottom plates and 21 fF to VSSA, so with 79 fF on DTOP the two sides are equal and the shift at ff_hot is 0.099 C (the charge deck of the ff_hot corner, outside signoff).
+
+Each model deck drew its own mismatch. The kit draws each device's mismatch as ngspice expands the netlist, in the order of the instances, so one seed gives a device the same draw in two decks only when the same instances precede it. The core deck placed two loads before the core and the charge deck placed a load and the clock generator before it, so in every mismatch sample the model combined the core lines of one draw with the charge transient of another. In tt sample 2 the core deck read LINE_L 504.111 mV and delta-VBE 46.508 mV in DEM state (0, 0), and the charge transient 503.511 mV and 49.017 mV. With the core placed directly after the bias in both decks they read 502.957 mV and 49.794 mV alike (``signoff sim signoff/bostra.toml model --corner tt --samples 2`` on 234d777, and decks outside signoff on that sample's netlist). Every model deck that holds the core now starts with the bias and the core, and a test keeps them there.
+
+The model subtracted the line terms of each transfer with the lines that the transfer saw, so what the array's off switches do to the diode nodes dropped out of the model, and the trim at 37 C cannot remove it because it rises with temperature. In the agreement runs at ff_hot of the CI run on 1adca57 the transistor conversion sampled LINE_L 26 uV above the model's core deck and delta-VBE 26 uV below, about 0.002 of mu'. The residue is now formed against the core deck's lines, and the nominal run repeats the charge transient at 25 and 45 C. At ff_hot the residue moves from +0.011 and +0.025 mV (bit 0, bit 1) at 25 C to -0.141 and -0.214 mV at 45 C on Cint, which widens the nominal systematic error from 0.047 and -0.035 C to 0.151 and -0.155 C (``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on f562ded). Mismatch samples keep their 37 C residue, so this drift is printed by the nominal run (``residue_over_temperature_c``) and stays out of the 3 sigma of the samples, which ``signoff/pending`` lists.
+
+The inaccuracy rows took each sample's figure from one conversion with noise at each degree after a trim from 8 conversions with noise, so their 3 sigma was mostly the spread between noise draws. Block figures without mismatch read 0.335 and -0.351 C over 20 noise seeds, and a block B 1% large, 0.036 C of systematic error after the trim, moved the figure by about 0.04 C, inside that spread. The figures of inaccuracy_high and inaccuracy_low are now the noise-free balance at each degree through the equation, trimmed at 37 C from the noise-free balance, and the single reading with noise and quantization is judged by its own rows, reading_error_high and reading_error_low.
+
+The supply-shift figure took one transfer of each bit value with the OTA offset's charge in it, and the choice of cycles alone had moved it by 0.016 C at ff_hot. It now takes the balance over the BDWA rotation, the seven sources and the swap at 1.1 and 1.3 V, with the residue of each supply's transient, and removes the offset by averaging transients in both chop states. On the same blocks it reads 0.0183, 0.0042 and 0.0886 C at tt, ss_cold and ff_hot, against 0.0186, 0.0048 and 0.0870 C by the old method (``signoff sim`` on 234d777 and f562ded). The figure also moves with the order of the instances in the charge deck. The old method read 0.0993 C at ff_hot with the old order and 0.0870 C with the bias and core first, and the new figure 0.0944 and 0.0886 C, because reltol 1e-4 leaves errors of 2 to 10 uV in the steps, so the figure carries about 0.005 C of numerical spread.
+
+Supply shift
+------------
+
+The supply shift read 0.099 C at ff_hot against the 0.1 C of the row, and only once the dummy top plate's wire load had been set to 79 fF. With the 60 fF estimate it read 0.12 C. Its cause was found in operating points with the phases held by static lines, which reproduce the transient's line movement to 2 uV, so the drivers' edges are not the cause. Every switch whose gate sits at VDDA passes a gate and junction current that rises with the supply, and three nodes of high impedance collect it:
+
+- The drawn array put 41 pA more into LINE_L (0.58 Mohm) in phase 1 at 1.3 V than at 1.1 V at the ff_hot models and 37 C. It comes mostly from the idle-hold and delta-VBE p switches, held off with their gates at VDDA, and from the VBE-mode T switch of the V block, whose weak pull-up is off with a gate-source voltage of zero. It raised VBE by 18 to 25 uV and lowered delta-VBE by 15 to 22 uV.
+- The core's sensing crossbar took another 4 uV off delta-VBE.
+- The 1 um input chopper put 19 pA more into each summing node, and the summing nodes' common mode drifted 1.5 to 1.9 mV more over each phase 1. Any difference between the capacitance of TOP and DTOP turned that into differential charge, 1.55 mC per fF of the dummy's wire load.
+
+The input chopper now has 0.15 um devices (0.66 pA more a node), the top plate switches and the sensing crossbar 0.3 um devices, and DTOP carries its 60 fF wire estimate again. The slope against DTOP's load fell to about 0.15 mC per fF. 0.05 C is still missed at the fast corners, because the array's switch cell leaks into LINE_L. The next step is a redraw of that cell, with the idle-hold and delta-VBE p switches at 0.6 um and a stacked weak pull-up in the VBE-mode T switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - supply shift at ff_hot
+     - run
+   * - as found
+     - DTOP 79 fF, figure of the balance over the rotation
+     - 0.097 C (0.158 C with DTOP at 40 fF)
+     - ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on cd06a57
+   * - 1
+     - input chopper at 0.3 um
+     - 0.083 C with DTOP 79 fF, 0.108 and 0.065 C at 40 and 120 fF
+     - the charge deck of that run with the one cell line changed, outside signoff
+   * - 2
+     - and the sensing crossbar at 0.3 um
+     - 0.072 C with DTOP 79 fF
+     - ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on 5d9d1cc
+   * - 3
+     - input chopper at 0.15 um, top switches at 0.3 um, DTOP 60 fF
+     - 0.080 C, 0.066 to 0.082 C over 40 to 120 fF, 0.027 C at tt, 0.008 C at ss_cold
+     - the same command on 2e190b3 at each corner, and ``make dummy-sweep`` on 653f5eb
+
+At the crossings the shift reads 0.008 C (ss_wcs_1v3_0c), 0.080 C (ff_bcs_1v1_70c), 0.007 C (ss_bcs_1v1_0c) and 0.126 C (ff_wcs_1v1_70c), where the lower PTAT current raises the line impedance (``signoff sim crossings/crossings.toml model --samples 0`` on 2e190b3). The last one misses even the 0.1 C of the row. The top plate switches at 0.3 um cost about 0.009 C there and halve the slope against DTOP's load at ff_hot, and they were kept for the slope. The three attempts, the best figure of 0.072 C at ff_hot and the crossing stand in ``signoff/pending``.
+
+The planted fault ``bias_mirror_short`` still fails the row, 0.180 C at ff_hot against 0.080 C without it (``signoff sim`` of the model on a copy of 2e190b3 with the patch). Its comments said that both drains of the amplifier's pair follow VDDA and that the short loads run at seventy times the current density. The drains do sit a fixed 140 mV apart at every supply, and the offset moves by 0.7 mV from 1.1 to 1.3 V as the pair's drain-source voltage grows, which the loop gain does not remove. The loads run at about a seventieth of the unit source's density. The patch's comments now say so.
 
 Logic bench
 -----------
