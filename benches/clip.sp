@@ -21,7 +21,6 @@ set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(xdut.vop) v(xdut.v
 save $probes
 * a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
 * of stimulus.inc hold the step short after each CLK edge
-set xtrtol=7
 tran 1u 6.2m 0 1u
 rusage all
 set wr_singlescale

@@ -6,9 +6,8 @@
 * the shared solver settings of the whole-circuit decks: gear at reltol 1e-3 with the KLU solver,
 * which factors this matrix about five times faster than the default Sparse 1.3. chgtol keeps its
 * default: the tenfold floor tried before hid every node under about 100 fF from the step control, and
-* a conversion stopped after a 0.6 us step had crossed the whole CLKD chain. ngspice forces trtol to 1
-* once XSPICE devices are present, so each deck sets xtrtol back to the default of 7 before its tran;
-* the clock points of stimulus.inc still cap the step where the phase chain fires.
+* a conversion stopped after a 0.6 us step had crossed the whole CLKD chain. trtol stays at the 1 that
+* ngspice sets once XSPICE devices are present; with trtol 7 the power deck stopped at a STROBE edge.
 * the failures note on whole-circuit numerics has the reference runs behind these settings
 .options method=gear reltol=1e-3 klu
 

@@ -7,7 +7,6 @@ set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(c
 save $probes
 * a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
 * of stimulus.inc hold the step short after each CLK edge
-set xtrtol=7
 tran 1u 4.4m 0 1u
 rusage all
 set wr_singlescale

@@ -5,16 +5,14 @@ td = 62.5 us and per = 125 us falls one short at some rising edges (687.5 us amo
 asks for a breakpoint 1e-20 s later and the run stops with "timestep too small", so every clock
 edge is written out here.
 
-After each clock edge the clock source also carries points 5 ns apart from 30 to 120 ns after the
-end of the edge, where the clock generator's gap delay ramps slowly and then sets off the chain of fast
-phase edges (PH2E 75 to 118 ns and PH1E 70 to 109 ns after the edge starts, over the three corners),
-and two more at 0.3 and 0.5 us while the integrator settles. Each point is a breakpoint, after which
-ngspice takes a step of at most a tenth of the distance to the next point, so the chain is crossed in
-steps of a few nanoseconds at most. Without them the step grew to 6 to 40 ns along the slow gap ramp,
-Newton failed on the step that crossed the chain, and the retries, which start from the failed iterate,
-never converged again; with points 20 ns apart the step still grew to 6.4 ns on the ramp and a run at
-ss_cold stopped the same way (the failures note on whole-circuit numerics). Points outside that window
-cost time points and almost no Newton iterations, since the chain is quiet there.
+After each clock edge the clock source also carries points through the next 0.5 us, 5 ns apart for
+the first 0.2 us, where the clock generator's gap delay ramps slowly and then sets off the chain of
+fast phase edges. Each point is a breakpoint, after which ngspice takes a step of at most a tenth of
+the distance to the next point, so the chain is crossed in steps of a few nanoseconds at most.
+Without them the step grew to 6 to 40 ns along the slow gap ramp, Newton failed on the step that
+crossed the chain, and the retries, which start from the failed iterate, never converged again; with
+points 20 ns apart the step still grew to 6.4 ns on the ramp and a run at ss_cold stopped the same way
+(the failures note on whole-circuit numerics).
 
 The enable source carries a point every 0.25 us through the supply ramp and the start of the bias,
 to 60 us, and a point every 5 ns through the 1 us enable edge and the microsecond after it. Each
@@ -36,12 +34,11 @@ START_POINT_US = 0.25
 # spacing of the dense points after each clock edge and through the enable edge
 EDGE_POINT_US = 0.005
 DENSE_AFTER_ENABLE_US = 1.0
-# points after each clock edge, in us: dense through the gap ramp and the phase edges at every corner,
-# then two while the integrator settles
-DENSE_FROM_US = 0.03
-DENSE_TO_US = 0.12
-AFTER_EDGE_US = tuple(round(DENSE_FROM_US + EDGE_POINT_US * step, 3)
-                      for step in range(round((DENSE_TO_US - DENSE_FROM_US) / EDGE_POINT_US) + 1)) + (0.30, 0.50)
+# points after each clock edge, in us: dense through the first 0.2 us, the gap ramp and the phase
+# edges at every corner (about 60 ns at tt, 90 ns at ss_cold), then wider while the integrator settles
+DENSE_AFTER_EDGE_US = 0.2
+AFTER_EDGE_US = tuple(round(EDGE_POINT_US * step, 3)
+                      for step in range(1, round(DENSE_AFTER_EDGE_US / EDGE_POINT_US) + 1)) + (0.25, 0.30, 0.40, 0.50)
 
 
 def clock_points(cycles):

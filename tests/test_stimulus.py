@@ -27,20 +27,18 @@ def test_clock_points_rise_strictly():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_every_clock_edge_is_followed_by_points_5_ns_apart_through_the_gap_ramp():
+def test_every_clock_edge_is_followed_by_points_5_ns_apart():
     stimulus = load_generator()
     points = list(stimulus.clock_points(2))
     times = microseconds(points)
     edge_ends = [index for index in range(1, len(points)) if points[index][1] != points[index - 1][1]]
     assert len(edge_ends) == 4
     for index in edge_ends:
-        after = [time - times[index] for time in times[index + 1:index + 22]]
-        # the chain of phase edges fires 50 to 100 ns after the edge ends at the corners and crossings
-        assert abs(after[0] - 0.03) < 1e-9 and abs(after[18] - 0.12) < 1e-9
-        assert all(abs(later - earlier - 0.005) < 1e-9 for earlier, later in zip(after[:19], after[1:19]))
-        assert abs(after[19] - 0.3) < 1e-9 and abs(after[20] - 0.5) < 1e-9
+        after = [time - times[index] for time in times[index + 1:index + 41]]
+        assert abs(after[0] - 0.005) < 1e-9 and abs(after[-1] - 0.2) < 1e-9
+        assert all(abs(later - earlier - 0.005) < 1e-9 for earlier, later in zip(after, after[1:]))
         # the level holds through the points, so they add breakpoints and no edge
-        assert {value for _, value in points[index:index + 22]} == {points[index][1]}
+        assert {value for _, value in points[index:index + 41]} == {points[index][1]}
 
 
 def test_enable_ramps_through_points_5_ns_apart():

@@ -158,19 +158,19 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | bench | rows | what it runs |
 |---|---|---|
 | conv | conversion_typical | whole circuit at tt and 37 C, 16-cycle wait and one 256-cycle conversion; code against 255 mu' + 0.5 from the sampled core voltages |
-| clip | conversion_corners | whole circuit from a supply ramp with both Cint charged to a rail, one 16-cycle conversion at the corner temperature, against the clipped ideal code |
+| clip | conversion_corners | whole circuit from a supply ramp; a source of the bench drives 1.2 pC between the summing nodes in phase 2 of the last wait cycle, toward the rail that reads far from the ideal code, then two back-to-back 16-cycle conversions at the corner temperature, each against the clipped ideal code of its own sampled core voltages; the worse one is judged, and a run whose integrator was not at a rail before cycle 0 fails |
 | power | analog_power | whole circuit, mean VDDA power over a 16-cycle conversion |
 | ota_loop | ota_dc_gain, ota_phase_margin, cmfb_phase_margin | OTA in the reset, phase 1 and phase 2 configurations of the integrator, Tian injection for the differential loop |
 | bias_loop | bias_loop_phase_margin | amplifier loop of the PTAT reference (Blackman's relation at VBP) |
 | startup | bias_startup | bias from a 100 us supply ramp until the unit current stays within 1% |
 | array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
 | array_alone | alpha_error of `signoff/array.toml` | the drawn array and its switches alone, TOP on one integrating capacitor (`cap_cmim`, 0.8 pF) and 1 Gohm to 0.41 V; the same gains as `array`, whose ratio does not depend on the load that both share |
-| core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states |
+| core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states; the run fails unless the supply draws at least 200 nA, LINE_L lies between 0.3 and 0.9 V and delta-VBE within 20% of (kT/q) ln 6 |
 | comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
 | ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
-| model (command) | inaccuracy_high, inaccuracy_low and their stretch rows, supply_shift | `python3 -m bostra.model bench`: the block decks of the model at the corner and sample, then 21 conversions of the bit-true loop from 25 to 45 C after a trim at 37 C |
-| agree (command) | model_agreement | `python3 -m bostra.agree`: a 128-cycle whole-circuit conversion at 37 C (`benches/agree.sp` with `benches/harness.inc`), then the model's own block decks and its prediction of the same conversion |
+| model (command) | inaccuracy_high, inaccuracy_low and their stretch rows, reading_error_high, reading_error_low (own rows), supply_shift | `python3 -m bostra.model bench`: the block decks of the model at the corner and sample, then the noise-free balance at each degree from 25 to 45 C after a trim at 37 C, and single conversions with noise |
+| agree (command) | model_agreement, model_agreement_fine (own row) | `python3 -m bostra.agree`: a 128-cycle whole-circuit conversion at 37 C (`benches/agree.sp` with `benches/harness.inc`), then the model's own block decks and its prediction of the same conversion; the fine mu' of the transistor conversion, from its code and its final integrator state, against the model's balance |
 | logic (command) | logic_bench, logic_reset | `python3 -m bostra.logic`: the self-checking testbench and the reset test of `bostra_ctrl` in Icarus Verilog, against vectors that `bostra/schedule.py` writes |
 | flow (command) | flow_violations, flow_setup_slack, flow_hold_slack | `flow/run.sh`: the stock OpenROAD flow on `bostra_ctrl` for the ihp-sg13g2 platform, timed after routing at the slow and fast corners |
 
@@ -184,12 +184,12 @@ The whole-circuit decks start both supplies from zero with a 10 us ramp and rais
 |---|---|
 | core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature, from one transient at each temperature that starts from the supply ramp and steps through the states |
 | comparator | the comparator's offset at 37 C, where its second stage crosses mid-supply in a dc sweep of the input of a copy with its own bias and the master latch open |
-| charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0), at the corner supply and, in the nominal run, at 1.1 and 1.3 V; the capacitance of every array unit and of Cint as drawn for the sample |
+| charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0) at 37 C and the corner supply; the nominal run adds 25 and 45 C, 1.1 and 1.3 V, and the other chop state at both supplies, solved at reltol 1e-5; the capacitance of every array unit and of Cint as drawn for the sample |
 | noise | `.noise` of the two top plates in phase 1 and of the summing nodes in phase 2, from the conversion rate (30 Hz) to 1 GHz, with Newton started from the settled circuit |
 
-Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dVBE - gV VBE + r(bit) + (1 - 2 chop) o`. gD and gV are the D and V block capacitances of the cycle over Cint, the lines are those of the cycle's DEM state at the temperature, r(bit) is what the transient moved beyond those terms (top-switch charge, finite gain, the lines' own disturbance), and o is the charge of the OTA offset at the summing nodes, which the chopper reverses. The bit-true loop (`bostra/schedule.py`, the reference of the logic bench too) runs the schedule of `bostra_ctrl`, and the comparator gives bit 1 while the integrator lies above its offset. The noise is an estimate: the two integrated noise voltages times the top-plate capacitance over Cint give a Gaussian charge that is added in every cycle with a fixed seed for each sample.
+Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dVBE - gV VBE + r(bit) + (1 - 2 chop) o`. gD and gV are the D and V block capacitances of the cycle over Cint, the lines are those of the cycle's DEM state at the temperature, r(bit) is what the transient moved beyond those terms, taken with the core deck's lines (top-switch charge, finite gain, and what the array's leakage does to the lines); the nominal run carries it over 25, 37 and 45 C, and a mismatch sample keeps its 37 C value, and o is the charge of the OTA offset at the summing nodes, which the chopper reverses. The bit-true loop (`bostra/schedule.py`, the reference of the logic bench too) runs the schedule of `bostra_ctrl`, and the comparator gives bit 1 while the integrator lies above its offset. The noise is an estimate: the two integrated noise voltages times the top-plate capacitance over Cint give a Gaussian charge that is added in every cycle with a fixed seed for each sample.
 
-A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. T_trim is 37 C minus the mean reading of 8 conversions at 37 C with noise, and the error is that of one conversion at each degree from 25 to 45 C. supply_shift is the change of the balance mu' of the measured charges between 1.1 and 1.3 V at 37 C, times the slope of the equation. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
+A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. The figures of inaccuracy_high and inaccuracy_low are the systematic error of the sample: the noise-free balance at each degree from 25 to 45 C through the equation, with T_trim set from the noise-free balance at 37 C. The error of a single reading (reading_error_high and reading_error_low) is that of one conversion with noise at each degree, after a T_trim of 37 C minus the mean reading of 8 conversions at 37 C with noise, and the spread of that trim over noise draws is printed as `trim_noise_c`. supply_shift is the change of the balance, over the BDWA rotation, the seven sources and the swap, between 1.1 and 1.3 V at 37 C with the residue of each supply's transient and the offset removed by both chop states, times the slope of the equation. `make dummy-sweep` repeats a nominal run's charge transient with the dummy top plate's wire load from 40 to 120 fF. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
 
 ### Planted faults
 
