@@ -202,7 +202,7 @@ Each part is trimmed once at a known die temperature of 37 C:
 2. Turn each code into a temperature with the equation above and T_trim = 0.
 3. Store T_trim = 37 C minus the mean of the 8 readings.
 
-A reading after the trim is one conversion of 256 cycles, and the accuracy below holds for single readings. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), so the trim averages 8 conversions to keep its own noise near 0.03 C. For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
+A reading after the trim is one conversion of 256 cycles. Its error has two parts, which the table below gives apart. The systematic error is what a part reads off the true temperature after the trim, without noise, and it is set by mismatch, process and temperature. The error of a single reading adds the noise and the quantization of one conversion to it, after a trim from 8 conversions with noise. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), and the trim averages 8 conversions to keep its own noise near 0.02 to 0.03 C. For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
 
 Conversion timing
 -----------------

@@ -140,8 +140,8 @@ The netlists, the model, the benches and the layout were read again after the CI
      - Covered by
    * - The 256-cycle conversion took 73 minutes in CI and did not finish in 118 minutes on a machine where a device load cost twice as much, so CI ran past its 120 minutes.
      - serious
-     - The decks set trtol back to ngspice's default of 7, which the XSPICE logic had forced to 1, and keep the clock points only where the phase chain fires. A 16-cycle deck takes 84,421 Newton iterations against 141,066, with the same code and lines as the reference runs. The models configuration gets every core.
-     - ``conv`` in 35.8 minutes (``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679), the reference comparison of the failures note on whole-circuit numerics, the CPU table in the README
+     - Not fixed. trtol 7 with clock points only where the phase chain fires ran conv in 35.8 minutes with the same code and lines, but stopped two of three 128-cycle agreement conversions, so the decks keep their settings. The models configuration now gets every core. The attempts are in the failures note on whole-circuit numerics, and conv and CI stand in ``signoff/pending``.
+     - conv in the CPU table of the README; ``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679 and the CI run on 4f51daa for the attempt
    * - The inaccuracy figures came from one conversion with noise at each degree, so their 3 sigma was mostly noise (0.34 C without mismatch) and could not see a systematic error of 0.04 C.
      - serious
      - inaccuracy_high and inaccuracy_low take the noise-free balance at each degree through the equation, trimmed from the noise-free balance at 37 C. The single reading has its own rows, reading_error_high and reading_error_low, and the trim's own noise is printed.
@@ -165,7 +165,7 @@ The netlists, the model, the benches and the layout were read again after the CI
    * - The clip bench set its integrator at a rail with ``.ic`` during the supply ramp, and the 16-cycle wait resets it, so no conversion started from saturation, and at ss_cold and ff_hot a loop stuck at a rail would have read the clipped code.
      - moderate
      - A source of the bench drives 1.2 pC between the summing nodes in phase 2 of the last wait cycle, toward the rail that reads far from the ideal code, and the bench judges two back-to-back conversions after it. The measurement fails a run whose integrator was not saturated at the end of the wait. With the reset disabled the row reads 9.87 LSB.
-     - ``conversion_corners`` at every locked corner (0.130, 0 and 0 LSB, ``signoff sim signoff/bostra.toml clip`` on 375bc69)
+     - ``conversion_corners`` at every locked corner (0.130, 0 and 0 LSB, ``signoff sim signoff/bostra.toml clip`` on 8d263cf)
    * - The core bench passed a bias that had not started, reading a line error near zero on a zero-current solution.
      - moderate
      - The deck stops with an error unless the supply draws at least 200 nA, LINE_L lies between 0.3 and 0.9 V and delta-VBE lies within 20% of (kT/q) ln 6.

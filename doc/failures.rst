@@ -196,9 +196,9 @@ Most of the iterations fall on the few events of a cycle, and few on the points 
      - 14,841, 3,924
      - the same code and lines, but 1.828 uW against 1.176 uW
 
-The comb of attempt 1 removed a fifth of the time points and only 7% of the iterations, because points between events converge in one or two iterations. The inverter chain of attempt 2 ran through without points at tt, which shows that the slow gap ramp was what needed them, but it cost as much. Newton never needed six iterations (3b), so the rejected points are the step control's own, and a looser step control is the lever. trtol 7, which ngspice uses in every deck without XSPICE devices (the model's charge transients among them), took 41% of the iterations away. With the chain and no points (4b) the mean supply current came out 55% high while codes and lines held, so the points stay where the chain fires.
+The comb of attempt 1 removed a fifth of the time points and only 7% of the iterations, because points between events converge in one or two iterations. The inverter chain of attempt 2 ran through without points at tt, which shows that the slow gap ramp was what needed them, but it cost as much. Newton never needed six iterations (3b), so the rejected points are the step control's own, and a looser step control is the lever. trtol 7, which ngspice uses in every deck without XSPICE devices (the model's charge transients among them), took 41% of the iterations away. With the chain and no points (4b) the mean supply current came out 55% high while codes and lines held, so the points stayed where the chain fires.
 
-The decks now take the points of the comb from 30 to 120 ns after the end of each edge, 5 ns apart, and at 0.3 and 0.5 us, and set ``xtrtol=7`` before their ``tran``. The window covers PH2E at 75 to 118 ns and PH1E at 70 to 109 ns after the start of the edge over the three corners (``signoff sim signoff/bostra.toml clkgen --corner tt,ss_cold,ff_hot`` on cdbfba9), with the gap of the crossings inside those of the corners. The reference comparison holds:
+With trtol 7 and points 5 ns apart from 30 to 120 ns after the end of each edge, the reference comparison held, and the 256-cycle conversion ran in 35.8 minutes (609,736 iterations against 1,087,641) with the code and lines of the CI run on 1adca57 (code 140 against 140.11, VBE 504.711 mV, delta-VBE 49.098 mV, ``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679):
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,9 @@ The decks now take the points of the comb from 30 to 120 ns after the end of eac
      - 0, 0, 571.309 mV, 42.9848 mV
      - 0, 0, 571.309 mV, 42.9850 mV with the settings of cdbfba9 on the same cells
 
-The clip deck that drives the integrator to a rail before its conversions (``benches/clip.sp``) first stopped at ss_cold at 3.75001 ms, 10 ns into a falling CLK edge in cycle 13 of the first conversion, with "timestep too small" naming ``xdut.xbias.xqs1`` after rhigh vmax warnings in the retries, the runaway iterate described above (117,028 iterations, settings of cdbfba9). With the kick 4 us earlier the same corner ran to its end (``signoff sim signoff/bostra.toml clip --corner ss_cold`` on 8d263cf, 192,675 iterations), and with the present settings too (on 375bc69, 108,745 iterations).
+The clip deck with the saturating kick also ran through at the three corners with those settings (on 375bc69). In the CI run on 4f51daa, with the narrower input chopper, top switches and crossbar of the supply-shift work, two of the three 128-cycle agreement conversions stopped with "timestep too small", at tt at 5.00011 ms and at ff_hot at 3.5001 ms naming ``xdut.xbias.xqs1``. Both stops fall about 0.1 us after a falling CLK edge, inside the window of points, where phase 1 starts and STROBE opens, the instant at which a power deck with trtol 7 had stopped before. A run that stops is worse than a slow one, so trtol 7 and the narrower window were taken back, and the decks keep the settings of cdbfba9. conv and CI stay above their aims in ``signoff/pending``. What remains to try is a step control that sees the STROBE and phase 1 edges without the tight tolerance everywhere, for example trtol 7 with points through the whole phase 1 start, checked over many more runs than a CI run gives.
+
+The clip deck that drives the integrator to a rail before its conversions (``benches/clip.sp``) first stopped at ss_cold at 3.75001 ms, 10 ns into a falling CLK edge in cycle 13 of the first conversion, with "timestep too small" naming ``xdut.xbias.xqs1`` after rhigh vmax warnings in the retries, the runaway iterate described above (117,028 iterations, settings of cdbfba9). With the kick 4 us earlier the same corner ran to its end (``signoff sim signoff/bostra.toml clip --corner ss_cold`` on 8d263cf, 192,675 iterations), and with trtol 7 and the narrower window too (on 375bc69, 108,745 iterations).
 
 OTA
 ---
