@@ -282,6 +282,11 @@ The chopper removes the offset to first order. Chop changes at the falling edge 
 
 The array bench kept every plot of its 96 small-signal solves, and a run reached 1.48 GB. The deck now saves only the integrator outputs and frees every plot after its row of ``gains.txt`` is written, and a run peaks at about 0.1 GB. Each solve also spent 1000 Newton iterations before gmin stepping took over, because the deck set ``itl1=1000``. With the default of 100 the figures are unchanged. Run side by side at tt, the new deck took 152 s of CPU and the old one 135 s, and the difference is the bias cell.
 
+Array bench with the integrator
+------------------------------
+
+In the CI run on eba12fd the alpha_error row of ``signoff/bostra.toml`` failed on one of its 30 runs: mismatch sample 10 at tt read 8.25% against 0.1%, while the other 29 read 0.0023% to well under the limit. signoff noted that an operating point of the array bench converged only by ngspice's transient fallback, and the run log shows repeated dynamic gmin stepping. That commit holds the narrower input chopper, top switches and sensing crossbar of the supply-shift work and the LINE_H drive of 20 ohm, and the sample was not run before CI. The cause is not found yet. The run folder of that CI run is the starting point: the deck's operating point must be checked for a settled bias on every sample, as the core bench now does, or the deck must start from a supply ramp as the whole-circuit decks do.
+
 Array layout
 ------------
 
