@@ -27,10 +27,19 @@ Xota vdda 0 inp inn outp outn vcm iota bostra_ota
 * 1 Gohm across each cint sets the summing nodes at dc and is common to both gains
 Rdc_p sump von 1g
 Rdc_n sumn vop 1g
+* the static configuration has a second operating point, with the outputs near 40 mV and VCM pulled up to
+* 0.8 V, where ngspice's transient fallback once landed (failures note, array bench with the integrator);
+* the nodesets start every solve's Newton at the common mode that bostra_bias gives (390 to 440 mV over the
+* corners), and op_check below rejects a solve that still leaves it
+.nodeset v(vcm)=0.41 v(top)=0.41 v(xsc.dtop)=0.41 v(sump)=0.41 v(sumn)=0.41 v(inp)=0.41 v(inn)=0.41
++ v(vop)=0.41 v(von)=0.41 v(outp)=0.41 v(outn)=0.41
 
 .control
-set gain_nodes = ( vop von )
+set gain_nodes = ( vop von vcm )
 set gain_output = "v(vop) - v(von)"
+* the common-mode loop holds the outputs' mean at VCM, the 1 Gohm resistors hold the summing nodes at the
+* outputs, and VCM sits below its follower's gate, so VCM stays between 0.25 and 0.6 V
+set op_check = "(abs(op1.vop + op1.von - 2*op1.vcm) < 0.04) and (abs(op1.vop - op1.von) < 0.05) and (op1.vcm > 0.25) and (op1.vcm < 0.6)"
 .endc
 .include $ROOT/benches/array_solve.inc
 .end

@@ -28,6 +28,8 @@ Xarray vdda 0 top line_l line_h line_z ph1b ph2 ph2b d0 d1 d2 d3 d4 d5 d6 d7 d8 
 .control
 set gain_nodes = top
 set gain_output = "v(top)"
+* TOP follows Vcm through its 1 Gohm, less the off switches' leakage of tens of pA
+set op_check = "(op1.top > 0.25) and (op1.top < 0.6)"
 .endc
 .include $ROOT/benches/array_solve.inc
 .end
