@@ -6,6 +6,11 @@
 * the run with an error, because its gain would belong to another state of the circuit
 .control
 option keepopinfo
+* where gmin and source stepping both fail, ngspice falls back to a transient and keeps its last point as
+* the operating point; its default 10 us leaves the summing nodes and TOP, which 1 Gohm holds at dc with a
+* few pF, far from dc (failures note, array bench with the integrator). 30 ms is about ten of their time
+* constants; the first three entries keep the plain iteration, gmin stepping and source stepping first
+optran 1 1 1 10u 30m 0
 * only the output nodes are kept, and every plot is freed after its row is written, because
 * 96 solves with all nodes kept took about 1.4 GB
 save $gain_nodes

@@ -291,6 +291,8 @@ Cause. The sample reproduces (``signoff sim signoff/bostra.toml array --corner t
 
 Fix. The deck now gives nodesets of 0.41 V, the common mode that bostra_bias gives (390 to 440 mV over the corners), on VCM, TOP, the dummy top plate, the summing nodes, the OTA's inputs and outputs and the integrator outputs, so Newton starts every solve near the converter's state. The solve include file now also keeps the operating point of every small-signal solve (``keepopinfo``) and checks it against a condition that each deck sets: on the array bench the outputs' mean must lie within 20 mV of VCM, the outputs within 50 mV of each other, and VCM between 0.25 and 0.6 V; on the drawn array alone TOP must lie between 0.25 and 0.6 V. A solve that fails stops the run with an error, so a gain of another state can no longer reach the figure. Without the nodesets the check stops sample 10 at that solve; with them no solve of the sample falls back to the transient, and the sample reads 0.0171%. Over the ten samples at tt alpha_error reads 0.0028% to 0.0268% (``signoff sim signoff/bostra.toml array --corner tt --samples 10`` on the commit that brings the fix).
 
+The nodesets were not enough. In the CI run on 41f9aaa the check stopped mismatch sample 5 at ff_hot at the LINE_H solve of bit 1, pointer 7: gmin and source stepping failed there too, and the transient fallback again gave outputs at 0.17 and 0.28 V with VCM at 0.56 V. That fallback is not a dc solution. ngspice runs it for 10 us by default and keeps its last point as the operating point without a Newton solve at dc, and the summing nodes and TOP, which only the 1 Gohm resistors hold at dc, have time constants of milliseconds. The solve include file now sets the fallback to 30 ms in 10 us steps (``optran 1 1 1 10u 30m 0``), about ten of those time constants, and keeps the plain iteration, gmin stepping and source stepping ahead of it. At that solve the fallback then ends with the outputs at 390.1 and 387.2 mV and VCM at 388.3 mV, and a 100 ms fallback gives the same to 7 uV. The sample reads 0.0202%, among the 0.0167% to 0.0240% of the other nine samples at ff_hot in that CI run, and two of its 48 solves used the fallback and passed the check (the run folder of that sample, rerun by hand with the new deck). With both changes all 30 runs of the row read 0.0028% to 0.0268% at tt, 0.0023% to 0.0266% at ss_cold and 0.0167% to 0.0240% at ff_hot, and only sample 5 at ff_hot used the fallback (``signoff sim signoff/bostra.toml array --corner tt,ss_cold,ff_hot --samples 10`` on the commit that sets the fallback's length).
+
 Array layout
 ------------
 

@@ -31,6 +31,8 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 The last run of `.ci/run` was on a clean clone of 1adca57 (2026-12-23, empty HOME, 79.2 minutes). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 27 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 73 tests passed, and `signoff/pending` was printed with the four CPU-time items below it.
 
+The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point of another state of the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%, and no whole CI run has been made on it yet.
+
 Every row below comes from the CI run on 1adca57. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The model rows read the same as in `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -163,7 +165,7 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | ota_loop | ota_dc_gain, ota_phase_margin, cmfb_phase_margin | OTA in the reset, phase 1 and phase 2 configurations of the integrator, Tian injection for the differential loop |
 | bias_loop | bias_loop_phase_margin | amplifier loop of the PTAT reference (Blackman's relation at VBP) |
 | startup | bias_startup | bias from a 100 us supply ramp until the unit current stays within 1% |
-| array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation |
+| array | alpha_error | array, switches, `bostra_sc` and OTA in the phase 2 configuration; charge gain of LINE_H and LINE_Z at every pointer position of both bit values, summed over a BDWA rotation; the operating point of every solve must hold the outputs' mean within 20 mV of VCM, or the run fails |
 | array_alone | alpha_error of `signoff/array.toml` | the drawn array and its switches alone, TOP on one integrating capacitor (`cap_cmim`, 0.8 pF) and 1 Gohm to 0.41 V; the same gains as `array`, whose ratio does not depend on the load that both share |
 | core | core_line_error (own row) | bias, core and array at the operating point; each line against its transistor node in both swap states; the run fails unless the supply draws at least 200 nA, LINE_L lies between 0.3 and 0.9 V and delta-VBE within 20% of (kT/q) ln 6 |
 | comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
