@@ -1,7 +1,8 @@
 """Supply shift against the estimated wire load of the dummy top plate, outside CI.
 
-The sweep takes the folder of a nominal model run, repeats its charge transient with each wire load on
-DTOP, and forms the supply shift from the block parameters of that run with the new charges.
+The sweep takes the folder of a nominal model run, repeats its charge transients with each wire load on
+DTOP, in both chop states where the run has both, and forms the supply shift from the block parameters of
+that run with the new charges.
 """
 
 import argparse
@@ -29,14 +30,19 @@ def with_dummy_load(netlist, femtofarads):
     return DUMMY_LOAD.sub(lambda match: f"{match.group(1)}{femtofarads:g}f{match.group(3)}", netlist)
 
 
-def shift_with_charges(values, charges, equation=None):
-    """Supply shift of the block parameters values with the charge transients replaced by charges."""
+def shift_with_charges(values, charges, equation=None, chopped=None):
+    """Supply shift of the block parameters values with the charge transients replaced.
+
+    charges replaces the transients with CHOP low and chopped those with CHOP high, each by supply label.
+    The supply shift takes the mean of both chop states, so a sweep must replace both.
+    """
     replaced = dict(values)
-    replaced["charge"] = dict(values["charge"])
-    for label, transfers in charges.items():
-        if label not in values["charge"]:
-            raise SweepError(f"the run has no charge transient at {label} V")
-        replaced["charge"][label] = transfers
+    for key, replacing in (("charge", charges), ("charge_chopped", chopped or {})):
+        replaced[key] = dict(values.get(key, {}))
+        for label, transfers in replacing.items():
+            if label not in replaced[key]:
+                raise SweepError(f"the run has no {key.replace('_', ' ')} transient at {label} V")
+            replaced[key][label] = transfers
     shift, _ = model.supply_shift(model.Blocks(replaced), equation or model.Equation.load())
     return shift
 
@@ -60,10 +66,16 @@ def charges_at(folder, run_folder, femtofarads, values):
     supply = float(values["supply"])
     supplies = [supply] + [level for level in blocks.SUPPLIES if round(level, 2) != round(supply, 2)]
     units, _ = blocks.array_units(os.path.join(folder, "cells.spice"))
-    deck = blocks.charge_deck(os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice"), supplies, units)
+    chopped = [level for level in supplies if f"{level:.2f}" in values.get("charge_chopped", {})]
+    deck = blocks.charge_deck(os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice"), supplies, units,
+                              chopped=chopped)
     blocks.run(folder, "model_charge", deck)
-    return {f"{level:.2f}": blocks.transfers(blocks.read_columns(os.path.join(folder, blocks.charge_file(level))))
-            for level in supplies}
+
+    def read(level, chop):
+        return blocks.transfers(blocks.read_columns(os.path.join(folder, blocks.charge_file(level, chop=chop))))
+
+    return ({f"{level:.2f}": read(level, 0) for level in supplies},
+            {f"{level:.2f}": read(level, 1) for level in chopped})
 
 
 def main(argv=None):
@@ -83,8 +95,8 @@ def main(argv=None):
         results = []
         for load in loads:
             folder = os.path.join(arguments.run, f"dummy_{load:g}f")
-            results.append({"load_ff": load,
-                            "supply_shift_c": shift_with_charges(values, charges_at(folder, arguments.run, load, values))})
+            charges, chopped = charges_at(folder, arguments.run, load, values)
+            results.append({"load_ff": load, "supply_shift_c": shift_with_charges(values, charges, chopped=chopped)})
     except (OSError, json.JSONDecodeError, SweepError, blocks.SimulationError, model.ModelError) as error:
         print(f"dummy_sweep: {error}", file=sys.stderr)
         return 1

@@ -160,7 +160,7 @@ The netlists, the model, the benches and the layout were read again after the CI
      - ``model_agreement_fine`` at every locked corner (0.00032 at tt, ``signoff sim signoff/bostra.toml agree --corner tt`` on cd06a57)
    * - The supply-shift figure took one transfer of each bit value with the OTA offset's charge, and passed at ff_hot (0.099 C) only on a dummy wire load of 79 fF set by hand, with a margin under 1 fF.
      - serious
-     - The figure averages the rotation, the sources and the swap at each supply, with the offset removed by both chop states. The input chopper, the top switches and the sensing crossbar were narrowed, and DTOP carries its 60 fF estimate. The shift reads 0.080 C at ff_hot and 0.066 to 0.082 C over 40 to 120 fF. The 0.05 C aim and the crossing ff_wcs_1v1_70c (0.126 C) are still missed, because the drawn array's switches leak into LINE_L, and both stand in ``signoff/pending``.
+     - The figure averages the rotation, the sources and the swap at each supply, with the offset removed by both chop states. The input chopper, the top switches and the sensing crossbar were narrowed, and DTOP carries its 60 fF estimate. The shift reads 0.080 C at ff_hot and 0.067 to 0.079 C over 40 to 120 fF with the sweep in both chop states (failures note on the supply shift). The 0.05 C aim and the crossing ff_wcs_1v1_70c (0.126 C) are still missed, because the drawn array's switches leak into LINE_L, and both stand in ``signoff/pending``.
      - ``supply_shift`` at every locked corner, ``make crossings`` and ``make dummy-sweep`` (failures note on the supply shift); the fault ``bias_mirror_short``
    * - The clip bench set its integrator at a rail with ``.ic`` during the supply ramp, and the 16-cycle wait resets it, so no conversion started from saturation, and at ss_cold and ff_hot a loop stuck at a rail would have read the clipped code.
      - moderate

@@ -368,10 +368,12 @@ The input chopper now has 0.15 um devices (0.66 pA more a node), the top plate s
      - ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on 5d9d1cc
    * - 3
      - input chopper at 0.15 um, top switches at 0.3 um, DTOP 60 fF
-     - 0.080 C, 0.066 to 0.082 C over 40 to 120 fF, 0.027 C at tt, 0.008 C at ss_cold
+     - 0.080 C, 0.066 to 0.082 C over 40 to 120 fF (the half sweep, below), 0.027 C at tt, 0.008 C at ss_cold
      - the same command on 2e190b3 at each corner, and ``make dummy-sweep`` on 653f5eb
 
 At the crossings the shift reads 0.008 C (ss_wcs_1v3_0c), 0.080 C (ff_bcs_1v1_70c), 0.007 C (ss_bcs_1v1_0c) and 0.126 C (ff_wcs_1v1_70c), where the lower PTAT current raises the line impedance (``signoff sim crossings/crossings.toml model --samples 0`` on 2e190b3). The last one misses even the 0.1 C of the row. The top plate switches at 0.3 um cost about 0.009 C there and halve the slope against DTOP's load at ff_hot, and they were kept for the slope. The three attempts, the best figure of 0.072 C at ff_hot and the crossing stand in ``signoff/pending``.
+
+The dummy sweep of attempt 3 repeated only the transients with CHOP low at each wire load, while the supply shift takes the mean of both chop states, so its spread over the load was half of what the load does. Its test caught it once the figure had moved to both chop states, and ``make test`` failed on 41f9aaa. The sweep now repeats the transients of both chop states. From the nominal ff_hot run of the CI run on 41f9aaa it reads 0.0793 C at 40 fF, 0.0778 C at 60 fF, the figure of that CI run, and 0.0669 C at 120 fF (``python3 -m bostra.dummy_sweep`` on a copy of that run folder for each load, on the commit that mends the sweep). The range of attempt 3 above is the earlier, half sweep.
 
 The planted fault ``bias_mirror_short`` still fails the row, 0.180 C at ff_hot against 0.080 C without it (``signoff sim`` of the model on a copy of 2e190b3 with the patch). Its comments said that both drains of the amplifier's pair follow VDDA and that the short loads run at seventy times the current density. The drains do sit a fixed 140 mV apart at every supply, and the offset moves by 0.7 mV from 1.1 to 1.3 V as the pair's drain-source voltage grows, which the loop gain does not remove. The loads run at about a seventieth of the unit source's density. The patch's comments now say so.
 

@@ -34,7 +34,14 @@ def test_replaced_charges_set_the_shift_in_either_direction():
     for label in ("1.10", "1.30"):
         charge = [dict(transfer) for transfer in values["charge"][label]]
         charge[blocks.MEASURED[0]]["step"] += 20e-6
-        assert dummy_sweep.shift_with_charges(values, {label: charge}, equation) == pytest.approx(expected, rel=1e-6)
+        chopped = [dict(transfer) for transfer in values["charge_chopped"][label]]
+        chopped[blocks.MEASURED[0]]["step"] += 20e-6
+        # a load moves the step alike in both chop states
+        assert dummy_sweep.shift_with_charges(values, {label: charge}, equation, {label: chopped}) == pytest.approx(
+            expected, rel=1e-6)
+        # the shift takes the mean of the chop states, so one state alone moves the step by half as much
+        half = 40.0 * abs((zero + 10e-6) / (zero + 10e-6 - one) - zero / (zero - one))
+        assert dummy_sweep.shift_with_charges(values, {label: charge}, equation) == pytest.approx(half, rel=1e-6)
     # the run's own charges stay as they were
     assert dummy_sweep.shift_with_charges(values, {}, equation) == pytest.approx(0.0, abs=1e-12)
 
