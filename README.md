@@ -31,7 +31,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 The last run of `.ci/run` was on a clean clone of 1adca57 (2026-12-23, empty HOME, 79.2 minutes). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 27 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 73 tests passed, and `signoff/pending` was printed with the four CPU-time items below it.
 
-The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point of another state of the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%. The project's tests, which neither run reached, failed one case on 41f9aaa: the dummy sweep repeated the transients of one chop state only, and it now repeats both (failures note on the supply shift); the 112 tests pass, and `signoff run signoff/array.toml` ends SIGNOFF PASS on a clean clone with an empty HOME on the commit that mends the sweep's bench include. No whole CI run has been made on the mended benches yet.
+The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point of another state of the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%. The project's tests, which neither run reached, failed one case on 41f9aaa: the dummy sweep repeated the transients of one chop state only, and it now repeats both (failures note on the supply shift); the 112 tests pass on cb3ba9c, and `signoff run signoff/array.toml` ended SIGNOFF PASS on a clean clone of dcc8bc6 with an empty HOME. No whole CI run has been made on the mended benches yet.
 
 Every row below comes from the CI run on 1adca57. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The model rows read the same as in `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e.
 
