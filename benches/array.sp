@@ -27,10 +27,10 @@ Xota vdda 0 inp inn outp outn vcm iota bostra_ota
 * 1 Gohm across each cint sets the summing nodes at dc and is common to both gains
 Rdc_p sump von 1g
 Rdc_n sumn vop 1g
-* the static configuration has a second operating point, with the outputs near 40 mV and VCM pulled up to
-* 0.8 V, where ngspice's transient fallback once landed (failures note, array bench with the integrator);
-* the nodesets start every solve's Newton at the common mode that bostra_bias gives (390 to 440 mV over the
-* corners), and op_check below rejects a solve that still leaves it
+* ngspice's transient fallback once left a solve with the outputs near 40 mV and VCM at 0.8 V, a point short
+* of dc (failures note, array bench with the integrator); the nodesets start every solve's Newton at the common
+* mode that bostra_bias gives (390 to 440 mV over the corners), and op_check below rejects a solve that is
+* not at the converter's common mode
 .nodeset v(vcm)=0.41 v(top)=0.41 v(xsc.dtop)=0.41 v(sump)=0.41 v(sumn)=0.41 v(inp)=0.41 v(inn)=0.41
 + v(vop)=0.41 v(von)=0.41 v(outp)=0.41 v(outn)=0.41
 

@@ -3,7 +3,7 @@
 * a deck sets gain_nodes, the nodes to keep, gain_output, the expression whose magnitude is the gain, and
 * op_check, a condition on the operating point of each solve (plot op1, which keepopinfo writes before each
 * small-signal solve), in a control section ahead of this file; a solve whose operating point fails it stops
-* the run with an error, because its gain would belong to another state of the circuit
+* the run with an error, because its gain would not be that of the circuit's operating point
 .control
 option keepopinfo
 * where gmin and source stepping both fail, ngspice falls back to a transient and keeps its last point as

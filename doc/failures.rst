@@ -287,7 +287,7 @@ Array bench with the integrator
 
 In the CI run on eba12fd the alpha_error row of ``signoff/bostra.toml`` failed on one of its 30 runs: mismatch sample 10 at tt read 8.25% against 0.1%, while the other 29 met it. signoff noted that an operating point of the array bench converged only by ngspice's transient fallback.
 
-Cause. The sample reproduces (``signoff sim signoff/bostra.toml array --corner tt --samples 10`` on 4868e39): 47 of its 48 solves gave the usual gains, and the LINE_H solve at bit 1, pointer 7 gave 0.0215 where its neighbours gave 2.23. Every operating point of the deck starts Newton from nothing and needs gmin stepping. At that solve gmin stepping and source stepping both failed, and the transient fallback ended on a second operating point of the static phase 2 configuration: both integrator outputs near 40 mV, the summing nodes and TOP near 7 to 44 mV, and VCM at 0.80 V, above its follower's gate (0.545 V), where the solve before it had the outputs, the summing nodes and VCM all at 0.395 V. The 1 Gohm resistors close the integrator's dc loop through its inputs, and with the inputs near ground the common-mode loop cannot hold the outputs at VCM. The converter never meets this state, because every phase 1 sets TOP to VCM and the reset shorts each Cint, so it belongs to the static bench, not to the circuit. The LINE_Z solve of the same configuration, which only changes the ac sources, landed on the right state.
+Cause. The sample reproduces (``signoff sim signoff/bostra.toml array --corner tt --samples 10`` on 4868e39): 47 of its 48 solves gave the usual gains, and the LINE_H solve at bit 1, pointer 7 gave 0.0215 where its neighbours gave 2.23. Every operating point of the deck starts Newton from nothing and needs gmin stepping. At that solve gmin stepping and source stepping both failed, and the transient fallback left both integrator outputs near 40 mV, the summing nodes and TOP near 7 to 44 mV, and VCM at 0.80 V, above its follower's gate (0.545 V), where the solve before it had the outputs, the summing nodes and VCM all at 0.395 V. It was first read as a second operating point of the static phase 2 configuration; the paragraph after the fix below shows that it is the last point of a fallback far too short for these nodes, not a dc solution. The LINE_Z solve of the same configuration, which only changes the ac sources, landed on the right state.
 
 Fix. The deck now gives nodesets of 0.41 V, the common mode that bostra_bias gives (390 to 440 mV over the corners), on VCM, TOP, the dummy top plate, the summing nodes, the OTA's inputs and outputs and the integrator outputs, so Newton starts every solve near the converter's state. The solve include file now also keeps the operating point of every small-signal solve (``keepopinfo``) and checks it against a condition that each deck sets: on the array bench the outputs' mean must lie within 20 mV of VCM, the outputs within 50 mV of each other, and VCM between 0.25 and 0.6 V; on the drawn array alone TOP must lie between 0.25 and 0.6 V. A solve that fails stops the run with an error, so a gain of another state can no longer reach the figure. Without the nodesets the check stops sample 10 at that solve; with them no solve of the sample falls back to the transient, and the sample reads 0.0171%. Over the ten samples at tt alpha_error reads 0.0028% to 0.0268% (``signoff sim signoff/bostra.toml array --corner tt --samples 10`` on the commit that brings the fix).
 

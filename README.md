@@ -31,7 +31,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 The last run of `.ci/run` was on a clean clone of 1adca57 (2026-12-23, empty HOME, 79.2 minutes). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 27 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 73 tests passed, and `signoff/pending` was printed with the four CPU-time items below it.
 
-The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point of another state of the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%. The project's tests, which neither run reached, failed one case on 41f9aaa: the dummy sweep repeated the transients of one chop state only, and it now repeats both (failures note on the supply shift); the 112 tests pass on cb3ba9c, and `signoff run signoff/array.toml` ended SIGNOFF PASS on a clean clone of dcc8bc6 with an empty HOME. No whole CI run has been made on the mended benches yet.
+The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point that ngspice's transient fallback left short of dc in the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%. The project's tests, which neither run reached, failed one case on 41f9aaa: the dummy sweep repeated the transients of one chop state only, and it now repeats both (failures note on the supply shift); the 112 tests pass on cb3ba9c, and `signoff run signoff/array.toml` ended SIGNOFF PASS on a clean clone of dcc8bc6 with an empty HOME. No whole CI run has been made on the mended benches yet.
 
 Every row below comes from the CI run on 1adca57. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The model rows read the same as in `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e.
 
@@ -220,7 +220,7 @@ Each run is one single-threaded ngspice process. The times are the wall time of 
 | clip | 3 | 3 min | 8.7 to 9.1 min |
 | power | 1 | 3 min | 8.7 min |
 | clkgen | 3 | none | 0.3 to 0.4 min |
-| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.2 to 2.2 min |
+| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.2 to 2.2 min; with the operating-point check and the 30 ms fallback, 80 to 175 s a run with eight runs at once, the longest the one run that used the fallback (ff_hot sample 5; `signoff sim signoff/bostra.toml array --corner tt,ss_cold,ff_hot --samples 10` on dcc8bc6) |
 | array_alone | 30 | 3 min | 10 to 22 s (10 CPU s at tt without mismatch, `signoff sim` on 3e3ca6c) |
 | ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | 0.6 min or less |
 | model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 197 s nominal (three charge transients), 75 and 81 s a sample, in ngspice at tt (`signoff sim` on 2134278, one run at a time); 1.5 to 4.1 min |
