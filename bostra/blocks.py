@@ -7,6 +7,7 @@ draw of a sample only for the instances that precede it. Every deck that holds t
 with the bias and the core, and the core lines, the charges and the noise belong to one draw of them.
 """
 
+import concurrent.futures
 import json
 import math
 import os
@@ -48,6 +49,9 @@ TRANSIENT_TEMP = 37.0
 # supply range with CHOP high, so that the supply shift takes the offset out as a conversion does
 SPAN_TEMPS = (25.0, 45.0)
 RESULT = "blocks.json"
+# ngspice processes of one model run at a time: the nominal run's seven charge transients and its core
+# and comparator decks take three rounds, where one after another they took about 800 s at tt in CI
+WORKERS = 4
 
 
 class SimulationError(Exception):
@@ -303,11 +307,20 @@ def charge_file(supply, temperature=TRANSIENT_TEMP, chop=0):
     return f"charge_{supply:.2f}_{temperature:g}c.txt"
 
 
-def charge_deck(header, netlist, supplies, units, temperatures=(), chopped=()):
+def charge_runs(supplies, temperatures=(), chopped=()):
+    """The (supply, temperature, CHOP level) of each charge transient, in the order of charge_deck."""
+    runs = [(level, TRANSIENT_TEMP, 0) for level in supplies]
+    runs += [(supplies[0], temperature, 0) for temperature in temperatures]
+    runs += [(level, TRANSIENT_TEMP, 1) for level in chopped]
+    return runs
+
+
+def charge_deck(header, netlist, supplies, units, temperatures=(), chopped=(), only=None):
     """The integrator from its supply ramp through the cycles of TRANSIENT_BITS, for the charge of each bit value.
 
     The transient runs at 37 C at each of the supplies, then at the first supply at each of temperatures,
-    then with CHOP high at 37 C at each of chopped.
+    then with CHOP high at 37 C at each of chopped. With only, the deck holds the transient of that index
+    of charge_runs alone, set up as the whole deck sets it, so that the transients can run side by side.
     """
     cycles = transient_cycles()
     reset_fall = FIRST_RISE_US + LOGIC_DELAY_US
@@ -348,10 +361,10 @@ def charge_deck(header, netlist, supplies, units, temperatures=(), chopped=()):
     ]
     end = FIRST_RISE_US + (len(TRANSIENT_BITS) - 1) * PERIOD_US + PERIOD_US / 2 - 0.5
     probes = "v(vdda) v(line_l) v(line_h) v(sump) v(sumn) v(vop) v(von)"
-    runs = [(level, TRANSIENT_TEMP, 0) for level in supplies]
-    runs += [(supplies[0], temperature, 0) for temperature in temperatures]
-    runs += [(level, TRANSIENT_TEMP, 1) for level in chopped]
-    for index, (level, temperature, chop) in enumerate(runs):
+    runs = list(enumerate(charge_runs(supplies, temperatures, chopped)))
+    if only is not None:
+        runs = [runs[only]]
+    for index, (level, temperature, chop) in runs:
         if index:
             lines += [f"alterparam vdd={level}", f"alterparam chop_level={chop}", "reset"]
         lines += [
@@ -487,6 +500,21 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def run_side_by_side(folder, named_decks):
+    """Run (name, text) decks in folder, WORKERS ngspice processes at a time, each on one thread."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run, folder, name, text) for name, text in named_decks]
+        for job in jobs:
+            job.result()
+
+
+def charge_decks(header, netlist, supplies, units, temperatures=(), chopped=()):
+    """One (name, text) deck for each charge transient of charge_runs."""
+    count = len(charge_runs(supplies, temperatures, chopped))
+    return [(f"model_charge_{index}", charge_deck(header, netlist, supplies, units, temperatures, chopped, index))
+            for index in range(count)]
+
+
 def run(folder, name, text):
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
@@ -514,9 +542,13 @@ def simulate(folder, header, netlist, supply, supplies, temperatures, transient_
     units, wiring = array_units(netlist)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
-    run(folder, "model_core", core_deck(header, netlist, temperatures))
-    run(folder, "model_comparator", comparator_deck(header, netlist))
-    run(folder, "model_charge", charge_deck(header, netlist, supplies, units, transient_temperatures, chopped))
+    # the charge transients are independent runs from the supply ramp, so they go side by side with the
+    # core and comparator decks; the noise solves start from the settle deck and follow
+    run_side_by_side(folder, [
+        *charge_decks(header, netlist, supplies, units, transient_temperatures, chopped),
+        ("model_core", core_deck(header, netlist, temperatures)),
+        ("model_comparator", comparator_deck(header, netlist)),
+    ])
     run(folder, "model_settle", noise_deck(header, netlist))
     run(folder, "model_noise", noise_deck(header, netlist, settled_nodes(os.path.join(folder, "settled.txt"))))
     return read(folder, wiring, supply, supplies, temperatures, transient_temperatures, chopped)

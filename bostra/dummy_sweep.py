@@ -67,9 +67,9 @@ def charges_at(folder, run_folder, femtofarads, values):
     supplies = [supply] + [level for level in blocks.SUPPLIES if round(level, 2) != round(supply, 2)]
     units, _ = blocks.array_units(os.path.join(folder, "cells.spice"))
     chopped = [level for level in supplies if f"{level:.2f}" in values.get("charge_chopped", {})]
-    deck = blocks.charge_deck(os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice"), supplies, units,
-                              chopped=chopped)
-    blocks.run(folder, "model_charge", deck)
+    blocks.run_side_by_side(folder, blocks.charge_decks(os.path.join(folder, "header.spice"),
+                                                        os.path.join(folder, "cells.spice"), supplies, units,
+                                                        chopped=chopped))
 
     def read(level, chop):
         return blocks.transfers(blocks.read_columns(os.path.join(folder, blocks.charge_file(level, chop=chop))))

@@ -220,6 +220,48 @@ The clip deck with the saturating kick also ran through at the three corners wit
 
 The clip deck that drives the integrator to a rail before its conversions (``benches/clip.sp``) first stopped at ss_cold at 3.75001 ms, 10 ns into a falling CLK edge in cycle 13 of the first conversion, with "timestep too small" naming ``xdut.xbias.xqs1`` after rhigh vmax warnings in the retries, the runaway iterate described above (117,028 iterations, settings of cdbfba9). With the kick 4 us earlier the same corner ran to its end (``signoff sim signoff/bostra.toml clip --corner ss_cold`` on 8d263cf, 192,675 iterations), and with trtol 7 and the narrower window too (on 375bc69, 108,745 iterations).
 
+Another attempt loosened reltol and trtol together and kept the full window of points. The 16-cycle power deck at tt (copies of the run folder of the CI run on 41f9aaa, run outside signoff, seven at once on the eight cores) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 16-cycle power deck at tt
+     - Newton iterations
+     - CPU s
+     - code, predicted code, VBE, delta-VBE, power
+   * - the decks' settings (reltol 1e-3, trtol 1)
+     - 141,302
+     - 541
+     - 5, 5.11301, 522.272 mV, 47.4415 mV, 1.17565 uW
+   * - trtol 2
+     - 129,037
+     - 503
+     - 5, 5.11282, 522.272 mV, 47.4413 mV, 1.17312 uW
+   * - trtol 3
+     - 116,933
+     - 452
+     - 5, 5.11291, 522.272 mV, 47.4414 mV, 1.1764 uW
+   * - trtol 4
+     - 111,260
+     - 449
+     - 5, 5.11301, 522.272 mV, 47.4415 mV, 1.18 uW
+   * - reltol 2e-3
+     - 124,207
+     - 493
+     - 5, 5.11287, 522.272 mV, 47.4414 mV, 1.1739 uW
+   * - reltol 2e-3, trtol 2
+     - 107,501
+     - 428
+     - 5, 5.11302, 522.272 mV, 47.4415 mV, 1.17783 uW
+   * - reltol 2e-3, trtol 3
+     - 99,857
+     - 392
+     - 5, 5.11289, 522.272 mV, 47.4414 mV, 1.17285 uW
+
+The last one takes 29% of the iterations away, which would bring conv to about 52 minutes, still above the 40 of the aim. The 128-cycle agreement deck, cut at 6.5 ms, ran through at tt and ff_hot with it and with reltol 2e-3 and trtol 2, while trtol 7 at reltol 1e-3 with the full window stopped at ff_hot at 2.5001 ms, 0.1 us after a falling CLK edge, naming ``xdut.xbias.xqs1``, as in the CI run on 4f51daa. With reltol 2e-3 and trtol 3 in the decks, clip at tt read the codes and lines of the reference comparison (first conversion 5 against 5.1303, VBE 522.26 mV, delta-VBE 47.456 mV, against 5.13031, 522.257 mV and 47.4557 mV in the CI run on 41f9aaa) in 139,657 iterations against 200,349, but clip at the crossing of slow MOS, wcs passives, 1.3 V and 0 C stopped at 2.69022 ms, 2.7 us after a rising CLK edge, as CLKD rises, again naming ``xdut.xbias.xqs1`` (``signoff sim crossings/crossings.toml clip --corner ss_wcs_1v3_0c`` on the working tree of 40df0a6 with the two settings). So the looser step control moves the stop from the phase edges to the CLKD edge, and the decks keep the settings of cdbfba9. Every setting tried that saves more than a tenth of the iterations has now stopped a run somewhere, and the conversion time stays in ``signoff/pending``.
+
+The CI run's wall time was the conversion plus the planted faults, which signoff runs after the rows: in the CI run on 41f9aaa the rows took 5,259 s and the faults 1,311 s, nearly all of it in the three nominal model runs of ``bias_mirror_short``, each of which ran its seven charge transients one after another in one ngspice process. The model now runs each charge transient as a deck of its own, with the core and comparator decks beside them, four ngspice processes at a time, each on one thread. The nominal run at ff_hot took 199 s of wall time against 628 s for its charge deck alone in that CI run, with the same supply shift (0.077798 C against 0.0777976 C, ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on the working tree of 40df0a6 with the change).
+
 OTA
 ---
 

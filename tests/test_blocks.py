@@ -46,3 +46,17 @@ def test_only_the_nominal_charge_deck_solves_tighter():
     sample = blocks.charge_deck("header.spice", "cells.spice", [1.2], UNITS)
     assert ".options method=gear reltol=1e-5" in nominal.splitlines()
     assert ".options method=gear reltol=1e-4" in sample.splitlines()
+
+
+def test_split_charge_decks_hold_the_transients_of_the_whole_deck():
+    runs = ([1.2, 1.1, 1.3], UNITS, (25.0, 45.0), (1.1, 1.3))
+    whole = blocks.charge_deck("header.spice", "cells.spice", *runs)
+    decks = blocks.charge_decks("header.spice", "cells.spice", *runs)
+    assert [name for name, _ in decks] == [f"model_charge_{index}" for index in range(7)]
+    files = [line.split()[1] for _, deck in decks for line in deck.splitlines() if line.startswith("wrdata")]
+    assert files == [line.split()[1] for line in whole.splitlines() if line.startswith("wrdata")]
+    # the unit capacitances come from the first transient only, and each deck sets its own supply and CHOP
+    assert ["units.txt" in deck for _, deck in decks] == [True] + [False] * 6
+    assert "alterparam" not in decks[0][1]
+    assert "alterparam vdd=1.3" in decks[6][1] and "alterparam chop_level=1" in decks[6][1]
+    assert all(".options method=gear reltol=1e-5" in deck.splitlines() for _, deck in decks)

@@ -186,7 +186,7 @@ The whole-circuit decks start both supplies from zero with a 10 us ramp and rais
 |---|---|
 | core | LINE_L and LINE_H of the bias and core in each of the 14 DEM states (source and swap) at 25, 35 and 45 C, fitted by a quadratic in temperature, from one transient at each temperature that starts from the supply ramp and steps through the states |
 | comparator | the comparator's offset at 37 C, where its second stage crosses mid-supply in a dc sweep of the input of a copy with its own bias and the master latch open |
-| charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0) at 37 C and the corner supply; the nominal run adds 25 and 45 C, 1.1 and 1.3 V, and the other chop state at both supplies, solved at reltol 1e-5; the capacitance of every array unit and of Cint as drawn for the sample |
+| charge | a transient of the bias, core, extracted array, `bostra_sc`, OTA and clock generator from a supply ramp through three cycles (bits 0, 1, 0) at 37 C and the corner supply; the nominal run adds 25 and 45 C, 1.1 and 1.3 V, and the other chop state at both supplies, solved at reltol 1e-5, each transient a deck of its own, run with the core and comparator decks four ngspice processes at a time; the capacitance of every array unit and of Cint as drawn for the sample |
 | noise | `.noise` of the two top plates in phase 1 and of the summing nodes in phase 2, from the conversion rate (30 Hz) to 1 GHz, with Newton started from the settled circuit |
 
 Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dVBE - gV VBE + r(bit) + (1 - 2 chop) o`. gD and gV are the D and V block capacitances of the cycle over Cint, the lines are those of the cycle's DEM state at the temperature, r(bit) is what the transient moved beyond those terms, taken with the core deck's lines (top-switch charge, finite gain, and what the array's leakage does to the lines); the nominal run carries it over 25, 37 and 45 C, and a mismatch sample keeps its 37 C value, and o is the charge of the OTA offset at the summing nodes, which the chopper reverses. The bit-true loop (`bostra/schedule.py`, the reference of the logic bench too) runs the schedule of `bostra_ctrl`, and the comparator gives bit 1 while the integrator lies above its offset. The noise is an estimate: the two integrated noise voltages times the top-plate capacitance over Cint give a Gaussian charge that is added in every cycle with a fixed seed for each sample.
