@@ -202,7 +202,7 @@ Each part is trimmed once at a known die temperature of 37 C:
 2. Turn each code into a temperature with the equation above and T_trim = 0.
 3. Store T_trim = 37 C minus the mean of the 8 readings.
 
-A reading after the trim is one conversion of 256 cycles. Its error has two parts, which the table below gives apart. The systematic error is what a part reads off the true temperature after the trim, without noise, and it is set by mismatch, process and temperature. The error of a single reading adds the noise and the quantization of one conversion to it, after a trim from 8 conversions with noise. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), and the trim averages 8 conversions to keep its own noise near 0.02 to 0.03 C. For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
+A reading after the trim is one conversion of 256 cycles. Its error has two parts, which the table below gives apart. The systematic error is what a part reads off the true temperature after the trim, without noise, and it is set by mismatch, process and temperature. The error of a single reading adds the noise and the quantization of one conversion to it, after a trim from 8 conversions with noise. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), and the trim averages 8 conversions to keep its own noise at 0.02 to 0.04 C (CI run on 9b87db6). For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
 
 Conversion timing
 -----------------
@@ -242,46 +242,62 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - Unit
      - Source
      - Run
-   * - Error of a reading, 25 to 45 C, after the trim
-     - one conversion at each degree; nominal corners / 3 mismatch samples at each corner
-     - -0.185 / -0.244
+   * - Systematic error, 25 to 45 C, after the trim
+     - mean and 3 sigma over 20 mismatch samples, worst corner (ff_hot both sides)
+     - -0.136
      - 
-     - 0.136 / 0.256
+     - 0.200
      - C
      - model
-     - model run A
-   * - Error limit, 3 sigma over 20 mismatch samples
-     - every corner
+     - CI run on 9b87db6
+   * - Systematic error without mismatch
+     - nominal corners, 25 to 45 C
+     - -0.159 (ff_hot)
+     - 
+     - 0.164 (ff_hot)
+     - C
+     - model
+     - CI run on 9b87db6
+   * - Error of a single reading, 25 to 45 C, after the trim
+     - one conversion with noise at each degree, trim from 8 conversions with noise; mean and 3 sigma over 20 mismatch samples, worst corner (ff_hot both sides)
+     - -0.359
+     - 
+     - 0.365
+     - C
+     - model
+     - CI run on 9b87db6
+   * - Error limit, 3 sigma over mismatch
+     - every corner, systematic error and single reading
      - -0.8
      - 
      - 0.8
      - C
-     - model
-     - the inaccuracy rows
-   * - Error, mean and 3 sigma over 20 mismatch samples
-     - worst corner (ss_cold low, ff_hot high)
-     - -0.369
      - 
-     - 0.355
-     - C
-     - model
-     - CI run on 1adca57, model run B
+     - the inaccuracy and reading rows
    * - Trim term T_trim
-     - corners and mismatch samples
-     - -0.52
-     - -0.03
-     - 0.73
+     - 60 mismatch samples; nominal tt, ss_cold, ff_hot
+     - -0.72
+     - -0.01, 0.57, 0.55
+     - 1.20
      - C
      - model
-     - model run A
-   * - Shift of the reading with supply, 1.1 to 1.3 V
-     - 37 C
+     - CI run on 9b87db6
+   * - Noise of the trim (8 conversions)
+     - 1 sigma over noise draws, 60 mismatch samples
+     - 0.019
      - 
-     - 0.019 (tt)
-     - 0.099 (ff_hot)
+     - 0.042
      - C
      - model
-     - model run A
+     - CI run on 9b87db6
+   * - Shift of the reading with supply, 1.1 to 1.3 V
+     - 37 C; tt, ss_cold, ff_hot
+     - 
+     - 0.020, 0.009
+     - 0.078 (ff_hot)
+     - C
+     - model
+     - CI run on 9b87db6
    * - Resolution, one code
      - 256 cycles, 37 C
      - 
@@ -290,6 +306,14 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - C
      - model
      - equation slope
+   * - Noise on Cint in each cycle (estimate)
+     - 60 mismatch samples
+     - 1.05
+     - 
+     - 1.27
+     - mV rms
+     - model
+     - CI run on 9b87db6
    * - Noise of one conversion
      - 256 cycles, 37 C, tt (estimate)
      - 
@@ -301,19 +325,27 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
    * - Code of one conversion against its sampled lines
      - 256 cycles, 37 C, tt
      - 
-     - 0.11
-     - 
+     - 0.115
+     - 2 (limit)
      - LSB
      - schematic, extracted array
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - mu' of a 128-cycle conversion, transistors against model
-     - 37 C
+     - 37 C, every corner
      - 
      - 0
      - 0.01 (limit)
      - 
      - schematic, extracted array, model
-     - agree runs
+     - CI run on 9b87db6
+   * - Fine mu' of the same conversion against the model's balance
+     - 37 C, every corner
+     - 
+     - 0.00012 to 0.00022
+     - 0.0025 (limit)
+     - 
+     - schematic, extracted array, model
+     - CI run on 9b87db6
    * - Conversion time
      - 256 cycles, 8 kHz
      - 
@@ -337,7 +369,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 3 (limit)
      - uW
      - schematic, extracted array
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Bias start-up to 1% of final current
      - 100 us supply ramp
      - 0.079
@@ -345,7 +377,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 0.100
      - ms
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - VBE and delta-VBE of the core
      - tt, 37 C
      - 
@@ -353,7 +385,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 
      - mV
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - OTA dc gain
      - integrator load
      - 81.7
@@ -361,7 +393,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 83.6
      - dB
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - OTA and CMFB phase margin, worst integrator phase
      - 
      - 76.3
@@ -369,31 +401,31 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 83.6
      - deg
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Alpha error of the array, over a BDWA cycle
      - 10 mismatch samples at each corner
      - 
      - 
-     - 0.050
+     - 0.027
      - %
      - extracted array
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Alpha error of the array alone, TOP on one integrating capacitor
      - 10 mismatch samples at each corner
      - 
      - 
-     - 0.052
+     - 0.029
      - %
      - extracted array alone
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Non-overlap gap of the phases
      - 
-     - 52.2
+     - 52.1
      - 
-     - 89.1
+     - 89.0
      - ns
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Logic clock delay t_d
      - CLKD after CLK
      - 2.31
@@ -401,7 +433,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - 3.77
      - us
      - schematic
-     - CI run on 1adca57
+     - CI run on 9b87db6
    * - Drawn area of the array and its switches
      - 
      - 
@@ -411,14 +443,14 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - layout
      - make layout
 
-Model run B is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20`` on 2bec51e. Model run A is the same with 3 samples on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``). The agree runs are those of the CI run on 1adca57, which read as the earlier ``signoff sim signoff/bostra.toml agree`` runs that the committed code curve was drawn from. The signoff run of CI repeats every row with 20 model samples at each corner.
+The figures named CI run on 9b87db6 come from that run of ``.ci/run`` on a clean clone (20 model samples at each corner, the agree runs, and every transistor bench at its corners). Model run A is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3`` on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``); its noise figure comes from 300 conversions of its tt run with noise, at an estimate of about 1.0 to 1.1 mV on Cint in each cycle, where the CI run reads 1.095 mV at tt without mismatch.
 
 Curves
 ------
 
 .. figure:: model_error.png
 
-   Error of the trimmed reading against temperature at each corner, mean and 3-sigma band over mismatch (model).
+   Error after the trim against temperature at each corner (model): the systematic error as its mean and 3-sigma band over 20 mismatch samples and, dashed, without mismatch; the error of a single reading, with noise, as the envelope of its mean and 3 sigma (dotted).
 
 .. figure:: code_temperature.png
 
@@ -436,4 +468,4 @@ Curves
 
    Layout of the capacitor array and its block switches.
 
-The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. ``make curves`` with the run folders of the CI run on 1adca57 (``CURVE_RUNS`` set to its ``build/signoff/bostra/spec``) draws the four committed curves byte for byte: the model curves from its 20 samples at each corner, the code curve from its agree runs and its 256-cycle conversion, and the loop gain and start-up curves from its ``ota_loop`` and ``startup`` runs at the three corners.
+The curves are drawn by ``make curves`` (``bostra/curves.py``) from run folders, and the layout by ``make layout-png``. ``make curves`` with the run folders of the CI run on 9b87db6 (``CURVE_RUNS`` set to its ``build/signoff/bostra/spec``) draws the four committed curves byte for byte: the model curves from its 20 samples and nominal run at each corner, the code curve from its agree runs and its 256-cycle conversion, and the loop gain and start-up curves from its ``ota_loop`` and ``startup`` runs at the three corners.

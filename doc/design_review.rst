@@ -140,8 +140,8 @@ The netlists, the model, the benches and the layout were read again after the CI
      - Covered by
    * - The 256-cycle conversion took 73 minutes in CI and did not finish in 118 minutes on a machine where a device load cost twice as much, so CI ran past its 120 minutes.
      - serious
-     - Not fixed. trtol 7 with clock points only where the phase chain fires ran conv in 35.8 minutes with the same code and lines, but stopped two of three 128-cycle agreement conversions, so the decks keep their settings. The models configuration now gets every core. The attempts are in the failures note on whole-circuit numerics, and conv and CI stand in ``signoff/pending``.
-     - conv in the CPU table of the README; ``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679 and the CI run on 4f51daa for the attempt
+     - Not fixed. trtol 7 with clock points only where the phase chain fires ran conv in 35.8 minutes with the same code and lines, but stopped two of three 128-cycle agreement conversions, and reltol 2e-3 with trtol 3 stopped clip at a crossing, so the decks keep their settings. The models configuration now gets every core, and the model runs its charge transients four at a time, which took the planted faults that signoff runs after the rows from 1,311 s to 436 s. CI took 80.4 minutes with conv at 72.8 minutes. The attempts are in the failures note on whole-circuit numerics, and conv and CI stand in ``signoff/pending``.
+     - conv in the CPU table of the README (CI run on 9b87db6); ``signoff sim signoff/bostra.toml conv --corner tt`` on 58c9679 and the CI run on 4f51daa for the trtol 7 attempt; ``signoff sim crossings/crossings.toml clip`` for the reltol 2e-3 attempt
    * - The inaccuracy figures came from one conversion with noise at each degree, so their 3 sigma was mostly noise (0.34 C without mismatch) and could not see a systematic error of 0.04 C.
      - serious
      - inaccuracy_high and inaccuracy_low take the noise-free balance at each degree through the equation, trimmed from the noise-free balance at 37 C. The single reading has its own rows, reading_error_high and reading_error_low, and the trim's own noise is printed.

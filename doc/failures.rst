@@ -261,6 +261,9 @@ Another attempt loosened reltol and trtol together and kept the full window of p
 The last one takes 29% of the iterations away, which would bring conv to about 52 minutes, still above the 40 of the aim. The 128-cycle agreement deck, cut at 6.5 ms, ran through at tt and ff_hot with it and with reltol 2e-3 and trtol 2, while trtol 7 at reltol 1e-3 with the full window stopped at ff_hot at 2.5001 ms, 0.1 us after a falling CLK edge, naming ``xdut.xbias.xqs1``, as in the CI run on 4f51daa. With reltol 2e-3 and trtol 3 in the decks, clip at tt read the codes and lines of the reference comparison (first conversion 5 against 5.1303, VBE 522.26 mV, delta-VBE 47.456 mV, against 5.13031, 522.257 mV and 47.4557 mV in the CI run on 41f9aaa) in 139,657 iterations against 200,349, but clip at the crossing of slow MOS, wcs passives, 1.3 V and 0 C stopped at 2.69022 ms, 2.7 us after a rising CLK edge, as CLKD rises, again naming ``xdut.xbias.xqs1`` (``signoff sim crossings/crossings.toml clip --corner ss_wcs_1v3_0c`` on the working tree of 40df0a6 with the two settings). So the looser step control moves the stop from the phase edges to the CLKD edge, and the decks keep the settings of cdbfba9. Every setting tried that saves more than a tenth of the iterations has now stopped a run somewhere, and the conversion time stays in ``signoff/pending``.
 
 The CI run's wall time was the conversion plus the planted faults, which signoff runs after the rows: in the CI run on 41f9aaa the rows took 5,259 s and the faults 1,311 s, nearly all of it in the three nominal model runs of ``bias_mirror_short``, each of which ran its seven charge transients one after another in one ngspice process. The model now runs each charge transient as a deck of its own, with the core and comparator decks beside them, four ngspice processes at a time, each on one thread. The nominal run at ff_hot took 199 s of wall time against 628 s for its charge deck alone in that CI run, with the same supply shift (0.077798 C against 0.0777976 C, ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on the working tree of 40df0a6 with the change).
+In the CI run on 9b87db6, which carries that change, the faults took 436 s and the whole run 80.4 minutes, with conv at 72.8 minutes (4,365 s of analysis, 1,083,110 iterations, code 140 against 140.115).
+
+Where the time goes was measured once more on the 16-cycle power deck at tt, from the run folder of that CI run, outside signoff. With the 240 MOS of the 24 switch cells' decoders (the D, V and VP inverters and the BUSY gate) replaced by ideal behavioural sources of the same logic, the deck took 140,019 iterations against 141,302 and 368 CPU s against 523 s, the two run side by side on an otherwise idle machine, with code 5 against 5.127, VBE 522.283 mV and delta-VBE 47.4551 mV. The iterations hardly change, so the time follows the number of evaluated MOS: the decoders, a third of the circuit's MOS, cost 30% of the time. This is no design change, only a measure of the lever: a switch cell whose gates come straight from the logic would save up to that much, which by the same ratio would bring conv to about 51 minutes, still above the 40 of the aim. Because the supply shift also needs that cell redrawn (failures note on the supply shift), both items point to the same next step.
 
 OTA
 ---

@@ -29,43 +29,47 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-The last run of `.ci/run` was on a clean clone of 1adca57 (2026-12-23, empty HOME, 79.2 minutes). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 27 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 73 tests passed, and `signoff/pending` was printed with the four CPU-time items below it.
+The last run of `.ci/run` was on a clean clone of 9b87db6 (2026-12-24, empty HOME, 80.4 minutes on the eight cores of this machine). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 30 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 113 tests passed, and `signoff/pending` was printed with the items below it. The CI run of the previous submission's landing, on 40df0a6 and another machine, passed in 5,380 s.
 
-The later CI runs on eba12fd (109 minutes) and 41f9aaa (109.6 minutes) each failed one of the 30 runs of alpha_error, at tt sample 10 and at ff_hot sample 5, on an operating point that ngspice's transient fallback left short of dc in the array bench's static configuration; every other item of both configurations passed. The cause and the fix are in the failures note on the array bench with the integrator; the fixed bench was run on its own at the three corners with 10 samples each and read 0.0023% to 0.0268%. The project's tests, which neither run reached, failed one case on 41f9aaa: the dummy sweep repeated the transients of one chop state only, and it now repeats both (failures note on the supply shift); the 112 tests pass on cb3ba9c, and `signoff run signoff/array.toml` ended SIGNOFF PASS on a clean clone of dcc8bc6 with an empty HOME. No whole CI run has been made on the mended benches yet.
+Every row below comes from the CI run on 9b87db6. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The margin is the distance of the worst corner from the limit, as a fraction of the limit; where the limit is 0 there is no fraction, and the figure itself is the distance.
 
-Every row below comes from the CI run on 1adca57. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The model rows read the same as in `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e.
+| row | limit | tt | ss_cold | ff_hot | margin | bench |
+|---|---|---|---|---|---|---|
+| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | 0.115 | | | 94% | conv |
+| conversion_corners (two 16-cycle conversions after the integrator is driven to a rail, the worse one) | at most 2 LSB | 0.130 | 0 | 0 | 93% | clip |
+| analog_power (converting) | at most 3 uW | 1.18 | | | 61% | power |
+| ota_dc_gain | at least 72 dB | 83.6 | 82.9 | 81.7 | 13% | ota_loop |
+| ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 83.6 | 77.5 | 41% | ota_loop |
+| cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | 39% | ota_loop |
+| bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | 32% | bias_loop |
+| bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | 90% | startup |
+| alpha_error (worst of 10 mismatch samples, extracted array with the integrator) | at most 0.1% | 0.0268 | 0.0266 | 0.0240 | 73% | array |
+| alpha_error of `signoff/array.toml` (worst of 10 mismatch samples, extracted array alone) | at most 0.1% | 0.0294 | 0.0289 | 0.0233 | 71% | array_alone |
+| core_line_error (own row) | at most 10 uV | 0.210 | 0.743 | 0.777 | 92% | core |
+| comparator_decisions (own row) | 0 wrong | 0 | 0 | 0 | limit 0 | comparator |
+| comparator_bit_changes (own row) | at most 1 change | 1 | 1 | 1 | 0% (one change a cycle is the design) | comparator |
+| clkgen_gap (own row) | at least 20 ns | 64.5 | 89.0 | 52.1 | 161% | clkgen |
+| clkgen_early_lead (own row) | at least 0 ns | 4.09 | 4.77 | 3.87 | limit 0 | clkgen |
+| clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.32 | 7.81 | 5.75 | limit 0 | clkgen |
+| clkgen_strobe_before_clkd (own row) | at least 0 us | 0.796 | 0.811 | 0.846 | limit 0 | clkgen |
+| clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.88, 2.78 | 3.77, 3.18 | 2.31, 2.69 | 25% (fall at ss_cold) | clkgen |
+| inaccuracy_high (systematic error, mean + 3 sigma over 20 samples) | within 0.8 C | 0.097 | 0.187 | 0.200 | 75% | model |
+| inaccuracy_low (systematic error, mean - 3 sigma over 20 samples) | within 0.8 C | -0.120 | -0.126 | -0.136 | 83% | model |
+| inaccuracy_high_stretch, inaccuracy_low_stretch | within 0.4 C | 0.097, -0.120 | 0.187, -0.126 | 0.200, -0.136 | 50% | model |
+| reading_error_high (one conversion with noise, mean + 3 sigma over 20 samples, own row) | within 0.8 C | 0.359 | 0.344 | 0.365 | 54% | model |
+| reading_error_low (the same, mean - 3 sigma, own row) | within 0.8 C | -0.325 | -0.330 | -0.359 | 55% | model |
+| supply_shift (model) | at most 0.1 C | 0.020 | 0.009 | 0.078 | 22% | model |
+| model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | 0 (68 and 68) | 0 (68 and 68) | 100% | agree |
+| model_agreement_fine (fine mu' of the same conversion against the model's balance, own row) | at most 0.0025 | 0.00017 | 0.00012 | 0.00022 | 91% | agree |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | limit 0 | logic |
+| flow_violations | 0 | 0 | | | limit 0 | flow |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 797.7, 0.116 | | | limit 0 | flow |
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| conversion_typical (code error of a 256-cycle conversion at 37 C) | at most 2 LSB | 0.11 | | | conv |
-| conversion_corners (16-cycle conversion from a supply ramp, integrator at a rail) | at most 2 LSB | 0.13 | 0 | 0 | clip |
-| analog_power (converting) | at most 3 uW | 1.18 | | | power |
-| ota_dc_gain | at least 72 dB | 83.6 | 82.9 | 81.7 | ota_loop |
-| ota_phase_margin (worst integrator phase) | at least 55 deg | 81.9 | 83.6 | 77.5 | ota_loop |
-| cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | ota_loop |
-| bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | bias_loop |
-| bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | startup |
-| alpha_error (worst of 10 mismatch samples, extracted array with the integrator) | at most 0.1% | 0.043 | 0.050 | 0.026 | array |
-| alpha_error of `signoff/array.toml` (worst of 10 mismatch samples, extracted array alone) | at most 0.1% | 0.046 | 0.052 | 0.030 | array_alone |
-| core_line_error (own row) | at most 10 uV | 0.054 | 0.164 | 0.229 | core |
-| comparator_decisions, comparator_bit_changes (own rows) | 0 wrong, at most 1 change | 0, 1 | 0, 1 | 0, 1 | comparator |
-| clkgen_gap (own row) | at least 20 ns | 64.4 | 89.1 | 52.2 | clkgen |
-| clkgen_early_lead (own row) | at least 0 ns | 4.10 | 4.76 | 3.88 | clkgen |
-| clkgen_strobe_in_phase1 (own row) | at least 0 ns | 6.33 | 7.80 | 5.75 | clkgen |
-| clkgen_strobe_before_clkd (own row) | at least 0 us | 0.794 | 0.796 | 0.846 | clkgen |
-| clkgen_clkd_fall, clkgen_clkd_rise (own rows) | 1 to 5 us | 2.87, 2.79 | 3.77, 3.18 | 2.31, 2.69 | clkgen |
-| inaccuracy_high (model, mean + 3 sigma over 20 samples) | within 0.8 C | 0.345 | 0.354 | 0.355 | model |
-| inaccuracy_low (model, mean - 3 sigma over 20 samples) | within 0.8 C | -0.344 | -0.369 | -0.313 | model |
-| supply_shift (model) | at most 0.1 C | 0.019 | 0.008 | 0.099 | model |
-| model_agreement (mu' of a 128-cycle conversion at 37 C, transistors against model) | at most 0.01 | 0 (codes 70 and 70) | 0 (68 and 68) | 0 (68 and 68) | agree |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 797.7 ns, 0.116 ns | | | flow |
+The whole-circuit decks ran with the settings described under Verification, and every one of them ran to its end. The 256-cycle conversion at 37 C reads code 140 against 140.115 predicted from its sampled core voltages (VBE 504.711 mV, delta-VBE 49.098 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS, and covers 30,998 um2 (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there, with the unit areas of blocks A and B swapped. The alpha_error row of `signoff/array.toml` is judged by `array_alone`, the same phase 2 gains on the drawn array alone with one integrating capacitor on TOP, because the integrator's cells are not drawn.
 
-The whole-circuit decks ran with the settings described under Verification. Every one of them ran to its end, and clip also did at the four crossings (`make crossings`, `doc/crossings.rst`). The 256-cycle conversion at 37 C reads code 140 against 140.11 predicted from its sampled core voltages (VBE 504.71 mV, delta-VBE 49.10 mV). The drawn array passes the kit's KLayout DRC deck with no violation, matches its schematic in LVS (509 devices and 57 ports), and carries 860.9 fF of extracted wiring (`signoff run signoff/array.toml`, same CI run). The layout fault is caught by LVS there. The alpha_error row of `signoff/array.toml` is judged by `array_alone`, the same phase 2 gains on the drawn array alone with one integrating capacitor on TOP, because the integrator's cells are not drawn: it reads at most 0.052% (ss_cold) in the CI run, and 0.03419% at tt without mismatch against 0.03410% from the array bench with the integrator (`signoff sim` on 3e3ca6c). Until 3e3ca6c that row used the array bench with the integrator, and stood in `signoff/pending` because those cells have no layout.
+The 16-cycle conversions of clip read code 5 against an ideal 5.130 and 5.113 at tt and 27 C in the two conversions after the kick, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C), so a loop left at a rail would have read far off. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code.
 
-The 16-cycle conversions read code 5 against an ideal 5.13 at tt and 27 C, 0 at ss_cold (mu' is -0.37 at 0 C) and full scale at ff_hot (mu' is 1.28 at 70 C). The core gives VBE 522.28 mV and delta-VBE 47.46 mV at tt and 27 C. Over 25 to 45 C mu' rises by about 0.024 per C, about 0.16 C per LSB of a 256-cycle code. The analog supply draws 980 nA at tt.
-
-In the model rows of the CI run on 1adca57 the worst single samples read 0.291 C and -0.337 C, the trim term -0.83 to 1.35 C and the comparator offset -11.7 to 10.6 mV over the 60 samples, and the stretch rows of 0.4 C are met too; `signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 20` on 2bec51e read the same and took 22.6 minutes on the eight cores, 8,230 CPU s for 63 runs. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d. The trim figures below come from the three-sample run on 148d70d, with the figures computed again from the block parameters of each run (`python3 -m bostra.model replay`). The trim term reads -0.03 C at tt, 0.59 C at ss_cold and 0.47 C at ff_hot without mismatch, and -0.52 to 0.73 C over the nine samples, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The estimated noise is about 1.0 to 1.1 mV on Cint in each cycle, which gives 0.49 codes rms at 37 C (300 conversions of the tt run with noise), or 0.08 C. The comparator offset reads 0.13 to 0.48 mV without mismatch and 1.6 to 5.3 mV over the samples, and the OTA offset moves 0.4 to 5.8 mV on Cint in each cycle before the chop cancels it. In the agreement runs of the same CI run the transistor conversion sampled LINE_L at 504.711, 506.840 and 506.259 mV and delta-VBE at 49.098, 49.107 and 49.058 mV (tt, ss_cold, ff_hot), against 504.714, 506.843 and 506.233 mV and 49.095, 49.103 and 49.084 mV in the model's core deck; each run took about 38 minutes with other runs beside it. The logic bench compared 26,413 steps (`signoff sim signoff/bostra.toml logic --corner tt` on 0b27380), and the setup slack of the flow is large because the logic clock is 8 kHz.
+In the model rows of the same run the systematic error of a sample without mismatch reads -0.036 to 0.032 C at tt, -0.063 to 0.082 C at ss_cold and -0.159 to 0.164 C at ff_hot, and over the 60 samples the trim term T_trim lies between -0.72 and 1.20 C, so one trim at 37 C removes the spread of the corners and of mismatch while the equation's slope serves every corner. The trim's own noise, from 8 conversions with noise, is 0.019 to 0.042 C (1 sigma over noise draws, `trim_noise_c`). The estimated noise on Cint in each cycle is 1.05 to 1.27 mV over the samples. The residue carried over 25 to 45 C moves the nominal error by 0.056, 0.045 and 0.140 C at the three corners (`residue_over_temperature_c`); the samples keep their 37 C residue, as `signoff/pending` says. The comparator offset reads 0.13 to 0.49 mV without mismatch and -11.7 to 10.6 mV over the samples, and the OTA offset moves -6.0 to 2.96 mV on Cint in each cycle before the chop cancels it. In the agreement runs the transistor conversion sampled LINE_L at 504.711, 506.840 and 506.256 mV and delta-VBE at 49.0981, 49.1071 and 49.0589 mV (tt, ss_cold, ff_hot), against 504.714, 506.843 and 506.229 mV and 49.0953, 49.1035 and 49.0866 mV in the model's core deck; the model's residue, formed against the core deck's lines, holds that difference, and model_agreement_fine reads 0.00022 at most. The equation of `bostra/equation.json` was fitted to the nominal tt run on 148d70d.
 
 The rows not yet met are listed in `signoff/pending`, which CI prints.
 
@@ -82,7 +86,7 @@ Two commands set up everything on a fresh machine with the tools of this workpla
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make logic` runs the logic bench and reset test, and `make curves` draws the datasheet curves from the run folders of `signoff run`. `make linearity` runs the model from 0 to 70 C at every corner and writes `doc/linearity.rst`, a record too long for CI. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about an hour and a half of CPU (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make logic` runs the logic bench and reset test, and `make curves` draws the datasheet curves from the run folders of `signoff run`. `make linearity` runs the model from 0 to 70 C at every corner and writes `doc/linearity.rst`, a record too long for CI. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about 73 minutes of CPU (see below).
 
 ## Pins
 
@@ -199,10 +203,10 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 | fault | slip | row it fails | seen |
 |---|---|---|---|
-| strobe_from_wrong_phase | STROBE window gated by PH1 instead of PH1B in `bostra_clkgen` | clkgen_strobe_in_phase1 (-58,984 to -58,634 ns) | CI run on 1adca57 |
-| layout_straps_swapped | two bottom-plate straps of the array drawn onto the neighbouring block | LVS of `signoff/array.toml` (unit areas swapped between blocks A and B) | CI run on 1adca57 |
-| restart_pointer_wrong_bit | after cycle 0 the logic restarts the bit 1 pointer instead of the bit 0 one | logic_bench (51,822 failures) | CI run on 1adca57 |
-| bias_mirror_short | the mirror loads of the bias amplifier drawn short and wide, so the amplifier's offset follows VDDA | supply_shift (0.201 C at ff_hot, against 0.099 C without it) | CI run on 1adca57 |
+| strobe_from_wrong_phase | STROBE window gated by PH1 instead of PH1B in `bostra_clkgen` | clkgen_strobe_in_phase1 (-58,983 to -58,634 ns) | CI run on 9b87db6 |
+| layout_straps_swapped | two bottom-plate straps of the array drawn onto the neighbouring block | LVS of `signoff/array.toml` (unit areas swapped between blocks A and B) | CI run on 9b87db6 |
+| restart_pointer_wrong_bit | after cycle 0 the logic restarts the bit 1 pointer instead of the bit 0 one | logic_bench (51,822 failures) | CI run on 9b87db6 |
+| bias_mirror_short | the mirror loads of the bias amplifier drawn short and wide, so the amplifier's offset follows VDDA | supply_shift (0.181 C at ff_hot, against 0.078 C without it) | CI run on 9b87db6 |
 
 ### Logic bench and flow
 
@@ -212,23 +216,23 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 ### CPU time
 
-Each run is one single-threaded ngspice process. The times are the wall time of each run in the CI run on 1adca57, from the first to the last file of its run folder, with six runs of `signoff/bostra.toml` at once on the eight cores and, for its first five minutes, two of `signoff/array.toml` beside them, so they are close to CPU time but above it. Figures marked CPU were measured one run at a time. The plan's budget is the CPU time it allowed for each run.
+Each ngspice process runs on one thread. The times are the wall time of each run in the CI run on 9b87db6, from the first to the last file of its run folder, with eight runs of `signoff/bostra.toml` at once on the eight cores and, for its first minutes, two of `signoff/array.toml` beside them, so they are close to CPU time but above it. A model run starts its decks four at a time (see Model), so its wall time lies below its CPU time. Figures marked CPU were measured one run at a time. The plan's budget is the CPU time it allowed for each run.
 
 | bench | runs | plan budget per run | measured per run |
 |---|---|---|---|
-| conv | 1 | 20 min | 73.0 min (1,087,641 Newton iterations) |
-| clip | 3 | 3 min | 8.7 to 9.1 min |
-| power | 1 | 3 min | 8.7 min |
-| clkgen | 3 | none | 0.3 to 0.4 min |
-| array | 30 | 3 min once drawn | 1.7 CPU min with the drawn array (100 s at tt without mismatch; 420 CPU s for two samples each at ss_cold and ff_hot, `signoff sim` on 3e3ca6c); 1.2 to 2.2 min; with the operating-point check and the 30 ms fallback, 80 to 175 s a run with eight runs at once, the longest the one run that used the fallback (ff_hot sample 5; `signoff sim signoff/bostra.toml array --corner tt,ss_cold,ff_hot --samples 10` on dcc8bc6) |
-| array_alone | 30 | 3 min | 10 to 22 s (10 CPU s at tt without mismatch, `signoff sim` on 3e3ca6c) |
-| ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | 0.6 min or less |
-| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 197 s nominal (three charge transients), 75 and 81 s a sample, in ngspice at tt (`signoff sim` on 2134278, one run at a time); 1.5 to 4.1 min |
-| agree | 3 | 12 min (at most half of conv) | 37.7 to 38.5 min, of which 36.3 to 37.0 min for the 128-cycle transistor conversion |
-| logic | 1 | 5 min | under 0.1 min |
-| flow | 1 | 5 min | 2.1 min (3.2 CPU min, 2.4 min of wall time on 2 cores, `signoff sim` on 6829349) |
+| conv | 1 | 20 min | 72.8 min (4,365 s of analysis, 1,083,110 Newton iterations) |
+| clip | 3 | 3 min | 14.2 to 14.8 min (two 16-cycle conversions after the kick) |
+| power | 1 | 3 min | 10.6 min; 9.0 CPU min for the same deck alone (541 s, copies of its run folder outside signoff on 40df0a6, seven at once) |
+| clkgen | 3 | none | 0.4 to 0.7 min |
+| array | 30 | 3 min once drawn | 1.2 to 2.6 min |
+| array_alone | 30 | 3 min | 0.2 to 0.7 min |
+| ota_loop, bias_loop, startup, core, comparator | 3 each | 1 min | 1.3 min or less |
+| model | 3 nominal, 60 samples | 90 s nominal, 30 s a sample | 5.5 to 6.2 min nominal (seven or six charge transients of about 100 s each, four decks at a time), 1.3 to 3.3 min a sample; 75 and 81 CPU s a sample at tt (`signoff sim` on 2134278, one run at a time) |
+| agree | 3 | 12 min (at most half of conv) | 41.1 to 41.6 min, most of it the 128-cycle transistor conversion |
+| logic | 1 | 5 min | 0.1 min |
+| flow | 1 | 5 min | 3.6 min |
 
-The whole-circuit benches are the long ones. The circuit has about 750 MOS, whose models cost about 4 to 5 ms a Newton iteration together, and a 16-cycle deck takes 137,000 to 146,000 iterations with the present settings, which keep the step short through every fast edge of the clock generator (the failures note on whole-circuit numerics). The four attempts on the conversion time are in that note. With them conv took 1,087,641 iterations and 73.0 minutes in the CI run on 1adca57, above the 20 minutes of the plan, and CI took 79.2 minutes, against the 45 minutes aimed at; both stay in `signoff/pending`.
+The whole CI run took 80.4 minutes: 4,371 s for the rows of `signoff/bostra.toml`, which end with the 256-cycle conversion, then 436 s for its planted faults, which signoff runs after the rows, then the tests. The faults had taken 1,311 s in the CI run on 41f9aaa, when each nominal model run of `bias_mirror_short` ran its charge transients one after another. The whole-circuit benches are the long ones. The circuit has about 735 MOS, 393 of them in the drawn array, whose models take most of the time (88% of the analysis of the power deck in that run), and a 16-cycle deck takes about 141,000 Newton iterations with the present settings, which keep the step short through every fast edge of the clock generator. The attempts on the conversion time, the looser step controls among them, are in the failures note on whole-circuit numerics. conv stays above the 20 minutes of the plan and the 40 minutes aimed at, and CI above its 60 minutes, and both stand in `signoff/pending`.
 
 ## Documents
 
