@@ -49,8 +49,9 @@ TRANSIENT_TEMP = 37.0
 # supply range with CHOP high, so that the supply shift takes the offset out as a conversion does
 SPAN_TEMPS = (25.0, 45.0)
 RESULT = "blocks.json"
-# ngspice processes of one model run at a time: the nominal run's seven charge transients and its core
-# and comparator decks take three rounds, where one after another they took about 800 s at tt in CI
+# ngspice processes of one model run at a time: the nominal run's seven charge transients of about 100 s
+# each, with its short core and comparator decks, then take about two rounds, where one after another
+# the transients took 785 s at tt in the CI run on 41f9aaa
 WORKERS = 4
 
 
