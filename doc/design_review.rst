@@ -123,7 +123,6 @@ These cases came up while the model, its agreement bench and the rest of the log
      - moderate
      - ``array_alone`` solves the same phase 2 gains on ``bostra_array`` alone, with one integrating capacitor on TOP, and shares the core lines and the solve with the array bench. The two gains share the capacitance on TOP, so their ratio is the ratio of the charges, as into the integrator: at tt without mismatch it read 0.03419% against 0.03410% with the integrator (``signoff sim`` of each bench at tt on 3e3ca6c), and with LINE_H driven as the solve needs 0.01767% against 0.01775% (the same on 8d263cf).
      - ``alpha_error`` of ``signoff/array.toml`` over 10 samples at each corner (``signoff sim signoff/array.toml array_alone`` on 3e3ca6c, worst 0.0519% at ss_cold, and on 4ec3b51 and 8d263cf, worst 0.0294% at tt), and ``alpha_error`` of ``signoff/bostra.toml`` with the integrator.
-     - ``alpha_error`` of ``signoff/array.toml`` over 10 samples at each corner (``signoff sim signoff/array.toml array_alone``, worst 0.0519% at ss_cold), and ``alpha_error`` of ``signoff/bostra.toml`` with the integrator
 
 Review of the signed-off figures
 --------------------------------
