@@ -29,7 +29,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-The last run of `.ci/run` was on a clean clone of 9b87db6 (2026-12-24, empty HOME, 80.4 minutes on the eight cores of this machine). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 30 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 113 tests passed, and `signoff/pending` was printed with the items below it. The CI run of the previous submission's landing, on 40df0a6, passed in 5,380 s.
+The last run of `.ci/run` was on a clean clone of 9b87db6 (2026-12-24, empty HOME, 80.4 minutes on the eight cores of this machine). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 30 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 113 tests passed, and `signoff/pending` was printed with the items below it. The CI run of the previous submission's landing, on 40df0a6, passed in 5,380 s. `.ci/run` on a clean clone of 7e09128, which differs from 9b87db6 only in documents and a comment, ended the same way with every figure of the table below unchanged, in 95.2 minutes: its conversion took the same 1,083,110 iterations in 86.2 minutes against 72.8, so the time of a run varies by about a fifth on this machine.
 
 Every row below comes from the CI run on 9b87db6. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The margin is the distance of the worst corner from the limit, as a fraction of the limit; where the limit is 0 there is no fraction, and the figure itself is the distance.
 
@@ -232,7 +232,7 @@ Each ngspice process runs on one thread. The times are the wall time of each run
 | logic | 1 | 5 min | 0.1 min |
 | flow | 1 | 5 min | 3.6 min |
 
-The whole CI run took 80.4 minutes: 4,371 s for the rows of `signoff/bostra.toml`, which end with the 256-cycle conversion, then 436 s for its planted faults, which signoff runs after the rows, then the tests. The faults had taken 1,311 s in the CI run on 41f9aaa, when each nominal model run of `bias_mirror_short` ran its charge transients one after another. The whole-circuit benches are the long ones. The circuit has about 735 MOS, 393 of them in the drawn array, whose models take most of the time (88% of the analysis of the power deck in that run), and a 16-cycle deck takes about 141,000 Newton iterations with the present settings, which keep the step short through every fast edge of the clock generator. The attempts on the conversion time, the looser step controls among them, are in the failures note on whole-circuit numerics. conv stays above the 20 minutes of the plan and the 40 minutes aimed at, and CI above its 60 minutes, and both stand in `signoff/pending`.
+The whole CI run took 80.4 minutes (95.2 minutes on 7e09128, with conv at 86.2 minutes for the same iterations and the faults at 527 s): 4,371 s for the rows of `signoff/bostra.toml`, which end with the 256-cycle conversion, then 436 s for its planted faults, which signoff runs after the rows, then the tests. The faults had taken 1,311 s in the CI run on 41f9aaa, when each nominal model run of `bias_mirror_short` ran its charge transients one after another. The whole-circuit benches are the long ones. The circuit has about 735 MOS, 393 of them in the drawn array, whose models take most of the time (88% of the analysis of the power deck in that run), and a 16-cycle deck takes about 141,000 Newton iterations with the present settings, which keep the step short through every fast edge of the clock generator. The attempts on the conversion time, the looser step controls among them, are in the failures note on whole-circuit numerics. conv stays above the 20 minutes of the plan and the 40 minutes aimed at, and CI above its 60 minutes, and both stand in `signoff/pending`.
 
 ## Documents
 
