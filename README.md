@@ -29,7 +29,7 @@ and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE 
 
 ## Results
 
-The last run of `.ci/run` was on a clean clone of 9b87db6 (2026-12-24, empty HOME, 80.4 minutes on the eight cores of this machine). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 30 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 113 tests passed, and `signoff/pending` was printed with the items below it. The CI run of the previous submission's landing, on 40df0a6, passed in 5,380 s. `.ci/run` on a clean clone of 7e09128, which differs from 9b87db6 only in documents and a comment, ended the same way with every figure of the table below unchanged, in 95.2 minutes: its conversion took the same 1,083,110 iterations in 86.2 minutes against 72.8, so the time of a run varies by about a fifth on this machine.
+The figures below come from `.ci/run` on a clean clone of 9b87db6 (2026-12-24, empty HOME, 80.4 minutes on the eight cores of this machine). Both configurations ended SIGNOFF PASS: `signoff/bostra.toml` with all 30 of its spec items and its three faults, and `signoff/array.toml` with DRC, LVS, extraction, the alpha error of the drawn array and its layout fault. The project's 113 tests passed, and `signoff/pending` was printed with the items below it. The CI run of the previous submission's landing, on 40df0a6, passed in 5,380 s. `.ci/run` on a clean clone of 7e09128, which differs from 9b87db6 only in documents, curves, the text of `signoff/pending` and a comment, ended the same way with every figure of the table below unchanged, in 95.2 minutes: its conversion took the same 1,083,110 iterations in 86.2 minutes against 72.8, so the time of a run varies by about a fifth on this machine.
 
 Every row below comes from the CI run on 9b87db6. In that run `bostra_array` was simulated from its drawn and extracted layout and every other cell from its schematic. Rows are judged at the three locked corners (tt 1.2 V 27 C, ss_cold 1.1 V 0 C, ff_hot 1.3 V 70 C). The margin is the distance of the worst corner from the limit, as a fraction of the limit; where the limit is 0 there is no fraction, and the figure itself is the distance.
 
