@@ -55,9 +55,8 @@ proc place {def name x y} {
 set n_top 2.4
 set p_bottom 7.2
 set y_busz 1.0
-set y_vp 3.3
-set y_vn 4.1
-set y_busy 4.9
+set y_v 3.3
+set y_d 4.1
 set y_dn 5.7
 set y_ph1b 6.5
 set y_bp 8.8
@@ -144,63 +143,47 @@ proc rails {width} {
 # block switch
 load bostra_array_switch
 set width 13.0
-set x1 0.9; set x2 2.3; set x3 3.7; set x4 5.1; set x5 6.5
-set x6 7.9; set x7 9.3; set x8 10.7; set x9 12.1
+set x1 0.9; set x2 2.3; set x3 3.7; set x6 7.9; set x7 9.3; set x8 10.7
 
 rails $width
 nfet md1n 0.3 $x1
 pfet md1p 0.6 $x1
-nfet mv1n 0.3 $x2
-pfet mv1p 0.6 $x2
-nfet mv2n 0.3 $x3
-pfet mv2p 0.6 $x3
-nfet mb1n 0.6 $x4
-pfet mb1p 0.6 $x4
-nfet mb2n 0.6 $x5
-pfet mb2p 0.6 $x5
+pfet mh1p 0.3 $x2
+pfet mh2p 0.3 $x3
 nfet mza 0.5 $x6
 pfet mdp 1.0 $x6
 nfet mzb 0.5 $x7
 pfet mzc 0.15 $x7
 pfet mlp 1.0 $x8
-pfet mhp 1.0 $x9
 
 # supplies
-foreach x [list $x1 $x2 $x3 $x5] { n_to_rail $x }
-foreach x [list $x1 $x2 $x3 $x4 $x5] { p_to_rail $x }
+n_to_rail $x1
+p_to_rail $x1
 p_to_rail $x7 0.285
 
-# inverter outputs and the nand output cross the gate channel
-foreach {x y} [list $x1 $y_dn $x2 $y_vn $x3 $y_vp $x4 $y_busy] {
-    set xd [expr {$x - 0.255}]
-    n_via $xd
-    p_via $xd
-    m2_line $xd [expr {$n_top - 0.35}] [expr {$p_bottom + 0.35}]
-    v2 $xd $y
-}
+# inverter output crosses the gate channel
+set xd [expr {$x1 - 0.255}]
+n_via $xd
+p_via $xd
+m2_line $xd [expr {$n_top - 0.35}] [expr {$p_bottom + 0.35}]
+v2 $xd $y_dn
 
 # inputs D and V from the lower edge
-foreach x [list $x1 $x2] {
-    gate $x both 3.0 0.26 0
-    m2_line [expr {$x + 0.26}] 0 3.25
-}
+gate $x1 both 3.0 0.26 0
+m2_line [expr {$x1 + 0.26}] 0 [expr {$y_d + 0.15}]
+v2 [expr {$x1 + 0.26}] $y_d
+gate $x2 p $y_v
+m2_line [expr {$x2 + 0.26}] 0 $y_v
 
 # gates
-gate $x3 both $y_vn
-gate $x4 both $y_dn
-gate $x5 both $y_vn
-gate $x6 n $y_vp
+gate $x3 p $y_d
+gate $x6 n $y_v
 gate $x6 p $y_dn
-gate $x7 both $y_vp
+gate $x7 both $y_v
 gate $x8 p $y_ph1b
-gate $x9 p $y_busy
 
-# nand: stacked n pair and second p output
-n_link $x4 $x5
-set xd [expr {$x5 - 0.255}]
-p_via $xd
-m2_line $xd [expr {$y_busy - 0.15}] [expr {$p_bottom + 0.35}]
-v2 $xd $y_busy
+# middle node of the idle hold
+r m1 [expr {$x2 + 0.125}] [expr {$p_bottom + 0.07}] [expr {$x3 - 0.125}] [expr {$p_bottom + 0.37}]
 
 # vbe t switch: plate side, middle node with its pull-up, bus side
 set xd [expr {$x6 - 0.255}]
@@ -219,20 +202,19 @@ m2_line $xd [expr {$y_busz - 0.15}] [expr {$n_top - 0.05}]
 v2 $xd $y_busz
 
 # p switches to the plate, LINE_L and BUSH
-foreach {x y} [list [expr {$x6 + 0.255}] $y_bush \
-                   [expr {$x8 - 0.255}] $y_bp [expr {$x8 + 0.255}] $y_line_l \
-                   [expr {$x9 - 0.255}] $y_bp [expr {$x9 + 0.255}] $y_line_l] {
+foreach {x y} [list [expr {$x2 - 0.255}] $y_bp [expr {$x3 + 0.255}] $y_line_l \
+                   [expr {$x6 + 0.255}] $y_bush \
+                   [expr {$x8 - 0.255}] $y_bp [expr {$x8 + 0.255}] $y_line_l] {
     p_via $x
     m2_line $x [expr {$p_bottom + 0.05}] [expr {$y + 0.15}]
     v2 $x $y
 }
 
 # tracks
+track $y_v [expr {$x2 + 0.11}] [expr {$x7 + 0.41}]
+track $y_d [expr {$x1 + 0.11}] [expr {$x3 + 0.41}]
 track $y_dn [expr {$x1 - 0.41}] [expr {$x6 + 0.41}]
-track $y_vn [expr {$x2 - 0.41}] [expr {$x5 + 0.41}]
-track $y_vp [expr {$x3 - 0.41}] [expr {$x7 + 0.41}]
-track $y_busy [expr {$x4 - 0.41}] [expr {$x9 + 0.41}]
-track $y_bp [expr {$x6 - 0.41}] [expr {$x9 - 0.1}]
+track $y_bp [expr {$x2 - 0.41}] [expr {$x8 - 0.1}]
 foreach y [list $y_busz $y_ph1b $y_line_l $y_bush] { track $y 0 $width }
 
 # plate strap lands on the bp track

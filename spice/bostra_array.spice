@@ -44,30 +44,21 @@ XSWB VDDA VSSA BPB LINE_L BUSH BUSZ PH1B DB VB bostra_array_switch
 
 .subckt bostra_array_switch VDDA VSSA BP LINE_L BUSH BUSZ PH1B D V
 
-* mode drivers
+* mode driver
 XMD1N DN D VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 XMD1P DN D VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice n for mobility
-XMV1N VN V VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMV1P VN V VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMV2N VP VN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMV2P VP VN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* busy decode
-XMB1N BUSY DN BM VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ stacked pair doubled
-XMB2N BM VN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB1P BUSY DN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB2P BUSY VN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * bottom plate switches
 * an off n switch with its gate and one terminal at ground leaks nanoamps at ff_hot out of the 0.1 to 0.6 Mohm
-* diode lines, so the switches to LINE_L and BUSH are p devices held off with their gates at VDDA
+* diode lines, so the switches to LINE_L and BUSH are p devices held off with their gates high
 XMLP BP PH1B LINE_L VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ phase 1 return, wide for 0.58 V at ss_cold
-XMHP BP BUSY LINE_L VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ idle block held on LINE_L
+XMH1P BP V HM VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ idle hold, in series so that D and V both low turn it on without a decode gate
+XMH2P HM D LINE_L VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDP BP DN BUSH VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delta-vbe mode
 
 * vbe mode
 * a t switch, so the device on the plate side sees a negative gate-source voltage when off
-XMZA BP VP ZM VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMZB ZM VP BUSZ VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMZC ZM VP VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up of the middle node
+XMZA BP V ZM VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZB ZM V BUSZ VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZC ZM V VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up of the middle node
 .ends bostra_array_switch
