@@ -17,7 +17,7 @@ Bkick xdut.sumn xdut.sump I=50n*v(kick)*(temper < 35 ? 1 : -1)
 Rkick xdut.sumn xdut.sump 1g
 
 .control
-set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(xdut.vop) v(xdut.von) v(xdut.sump) v(xdut.sumn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
+set probes = ( v(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(xdut.vop) v(xdut.von) v(xdut.sump) v(xdut.sumn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) )
 save $probes
 * a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
 * of stimulus.inc hold the step short after each CLK edge

@@ -3,7 +3,7 @@ power: analog supply power of the whole circuit while converting, transistors
 .include $ROOT/benches/harness.inc
 
 .control
-set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) )
+set probes = ( v(vdda) i(vdda) v(rst) v(xdut.line_l) v(xdut.line_h) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) )
 save $probes
 * a 1 us step cap, so that no step crosses a whole slow ramp of the clock generator; the clock points
 * of stimulus.inc hold the step short after each CLK edge

@@ -11,8 +11,8 @@ COLUMN_MASK = (1 << COLUMNS) - 1
 OWN_COLUMN = 0x001
 NEXT_NINE = 0x3fe
 WAIT_CYCLES = 16
-LENGTHS = {0: 256, 1: 128, 2: 16, 3: 256}
-VECTOR_FORMAT = "bostra_ctrl vectors 1"
+LENGTHS = {0: 256, 1: 128, 2: 16, 3: 2048}
+VECTOR_FORMAT = "bostra_ctrl vectors 2"
 VECTOR_FIELDS = ("clk", "rst_n", "en", "len", "bit_in",
                  "d", "v", "sel", "swap", "int_rst", "chop", "code", "done")
 
@@ -57,7 +57,7 @@ class Controller:
 
     def __init__(self, length: int, sources: int = 7):
         if length not in set(LENGTHS.values()):
-            raise ValueError(f"conversion length {length} is not 256, 128 or 16")
+            raise ValueError(f"conversion length {length} is not 2048, 256, 128 or 16")
         if sources < 2:
             raise ValueError("at least two unit sources are needed")
         self.length = length
@@ -280,11 +280,10 @@ def bench_rows(seed=1):
     # every length, back to back, each length taken at cycle 0 only
     stimulus.set(en=1, len_code=2)
     stimulus.wait(rng)
-    for length_code, following in ((2, 1), (1, 0), (0, 3)):
+    for length_code, following in ((2, 1), (1, 0), (0, 3), (3, 2)):
         group = streams(LENGTHS[length_code], rng)
         for position, bits in enumerate(group):
             stimulus.convert(bits, next_code=following if position == len(group) - 1 else None)
-    stimulus.convert(random_stream(rng, 256), next_code=2)
 
     # en falls mid-conversion, code survives
     stimulus.convert(random_stream(rng, 16), next_code=0)
@@ -339,7 +338,7 @@ def write_vectors(path, rows):
     with open(path, "w") as handle:
         handle.write(f"{VECTOR_FORMAT}\nrows {len(rows)}\n")
         for row in rows:
-            handle.write("{:x} {:x} {:x} {:x} {:x} {:06x} {:06x} {:02x} {:x} {:x} {:x} {:02x} {:x}\n".format(*row))
+            handle.write("{:x} {:x} {:x} {:x} {:x} {:06x} {:06x} {:02x} {:x} {:x} {:x} {:03x} {:x}\n".format(*row))
         handle.write(f"end {checksum(rows):08x}\n")
 
 

@@ -17,9 +17,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-# the liberty fanout limit of 8 binds the clock tree as well
+# the liberty fanout limit of 8 binds the clock tree as well. with a buffer only every 100 um the
+# root buffer drove all 16 clusters of the 118 flops directly
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 40
 
 # routing grid
 export MAKE_TRACKS = $(DESIGN_DIR)/tracks.tcl

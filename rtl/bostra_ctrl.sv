@@ -12,7 +12,7 @@ module bostra_ctrl #(
   output logic        swap,
   output logic        int_rst,
   output logic        chop,
-  output logic [7:0]  code,
+  output logic [10:0] code,
   output logic        done
 );
 
@@ -50,9 +50,9 @@ module bostra_ctrl #(
   logic reset_cycle;
   logic reset_released;
   logic [3:0] wait_count;
-  logic [7:0] cycle;
+  logic [10:0] cycle;
   logic [1:0] length;
-  logic [7:0] ones;
+  logic [10:0] ones;
 
   // rotation state of each bit value
   logic [3:0] pointer [2];
@@ -60,24 +60,25 @@ module bostra_ctrl #(
   logic [1:0] swap_bit;
 
   // cycle decode
-  logic [7:0] last;
-  logic [7:0] half;
+  logic [10:0] last;
+  logic [10:0] half;
   logic starting;
   logic decision;
-  logic [7:0] next_cycle;
+  logic [10:0] next_cycle;
   logic finishing;
 
   always_comb begin
     case (length)
-      2'b01: begin last = 8'd127; half = 8'd64; end
-      2'b10: begin last = 8'd15;  half = 8'd8;  end
-      default: begin last = 8'd255; half = 8'd128; end
+      2'b01: begin last = 11'd127;  half = 11'd64;   end
+      2'b10: begin last = 11'd15;   half = 11'd8;    end
+      2'b11: begin last = 11'd2047; half = 11'd1024; end
+      default: begin last = 11'd255; half = 11'd128; end
     endcase
   end
 
   assign starting = running ? cycle == last : wait_count == WAIT_LAST;
   assign decision = bit_in & ~starting;
-  assign next_cycle = starting ? '0 : cycle + 8'd1;
+  assign next_cycle = starting ? '0 : cycle + 11'd1;
   assign finishing = running && !starting && next_cycle == last;
 
   // modes of this cycle
@@ -124,7 +125,7 @@ module bostra_ctrl #(
       running <= 1'b1;
       reset_cycle <= starting;
       cycle <= next_cycle;
-      ones <= starting ? '0 : ones + 8'(decision);
+      ones <= starting ? '0 : ones + 11'(decision);
       if (starting) length <= len;
 
       if (decision) begin
@@ -160,7 +161,7 @@ module bostra_ctrl #(
   // rising done, and only rst_n clears it, so a reading survives a low en
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) code <= '0;
-    else if (finishing) code <= ones + 8'(decision);
+    else if (finishing) code <= ones + 11'(decision);
 
   // int_rst falls on the rising edge of cycle 0, inside phase 2, so the
   // reset never reopens in the phase 1 gap of cycle 1

@@ -16,7 +16,7 @@ from bostra.schedule import (
     write_vectors,
 )
 
-LENGTHS = (256, 128, 16)
+LENGTHS = (2048, 256, 128, 16)
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
@@ -125,6 +125,25 @@ def test_wait_reset_and_done():
     assert logic_model.code == 0
 
 
+def test_length_codes():
+    for code, length in ((0, 256), (1, 128), (2, 16), (3, 2048)):
+        logic_model = ControlLogic()
+        logic_model.drive(1, 1, code, 1)
+        while logic_model.next_index != 0:
+            logic_model.fall()
+            logic_model.rise()
+        cycles = 0
+        while True:
+            logic_model.fall()
+            logic_model.rise()
+            cycles += 1
+            if logic_model.outputs().done:
+                break
+        assert cycles == length and logic_model.outputs().chop == 1
+        logic_model.fall()
+        assert logic_model.code == length - 1
+
+
 def test_vectors_round_trip(tmp_path):
     rows = bench_rows()
     path = tmp_path / "bostra_ctrl.vectors"
@@ -140,9 +159,9 @@ def garble(path, old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("rows ", "rows 1"),
-    ("1 0 0 0 0 000000 000000 01 0 1 0 00 0\n", ""),
-    (" 01 0 1 0 00 0\n", " 01 0 1 0 00 g\n"),
-    (" 01 0 1 0 00 0\n", " 01 0 1 1 00 0\n"),
+    ("1 0 0 0 0 000000 000000 01 0 1 0 000 0\n", ""),
+    (" 01 0 1 0 000 0\n", " 01 0 1 0 000 g\n"),
+    (" 01 0 1 0 000 0\n", " 01 0 1 1 000 0\n"),
     ("\nend ", "\nend 1"),
 ])
 def test_garbled_vectors_are_refused(tmp_path, old, new):
@@ -168,7 +187,7 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 def test_icarus_bench_refuses_garbled_vectors(tmp_path):
     path = tmp_path / "bostra_ctrl.vectors"
     write_vectors(path, bench_rows())
-    garble(path, " 01 0 1 0 00 0\n", " 01 0 1 1 00 0\n")
+    garble(path, " 01 0 1 0 000 0\n", " 01 0 1 1 000 0\n")
     image = logic.compile_bench("bostra_ctrl_tb", logic.BENCHES / "bostra_ctrl_tb.sv", tmp_path)
     with pytest.raises(logic.LogicError, match="checksum"):
         logic.simulate(image, tmp_path, [f"+vectors={path}"])

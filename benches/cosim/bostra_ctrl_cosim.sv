@@ -7,7 +7,7 @@ module bostra_ctrl_cosim (
   input  logic [5:0]  inputs,
   output logic [23:0] out_d,
   output logic [23:0] out_v,
-  output logic [18:0] out_status
+  output logic [21:0] out_status
 );
 
   bostra_ctrl #(.P(6)) ctrl (
@@ -18,11 +18,11 @@ module bostra_ctrl_cosim (
     .bit_in  (inputs[0]),
     .d       (out_d),
     .v       (out_v),
-    .sel     (out_status[18:12]),
-    .swap    (out_status[11]),
-    .int_rst (out_status[10]),
-    .chop    (out_status[9]),
-    .code    (out_status[8:1]),
+    .sel     (out_status[21:15]),
+    .swap    (out_status[14]),
+    .int_rst (out_status[13]),
+    .chop    (out_status[12]),
+    .code    (out_status[11:1]),
     .done    (out_status[0])
   );
 

@@ -11,7 +11,7 @@
   logic swap;
   logic int_rst;
   logic chop;
-  logic [7:0] code;
+  logic [10:0] code;
   logic done;
 
   bostra_ctrl #(.P(6)) dut (

@@ -46,7 +46,7 @@ module bostra_ctrl_tb;
     // header
     row = 0;
     next_line();
-    if (line != "bostra_ctrl vectors 1\n") refuse($sformatf("%0s is not a vector file of bostra_ctrl", path));
+    if (line != "bostra_ctrl vectors 2\n") refuse($sformatf("%0s is not a vector file of bostra_ctrl", path));
     next_line();
     if ($sscanf(line, "rows %d %s", rows, extra) != 1 || rows <= 0) refuse("no row count");
 
@@ -65,7 +65,7 @@ module bostra_ctrl_tb;
       end
       if (field[0] > 1 || field[1] > 1 || field[2] > 1 || field[3] > 3 || field[4] > 1 || field[5] > 24'hffffff
           || field[6] > 24'hffffff || field[7] > 8'h7f || field[8] > 1 || field[9] > 1 || field[10] > 1
-          || field[11] > 8'hff || field[12] > 1)
+          || field[11] > 11'h7ff || field[12] > 1)
         refuse($sformatf("row %0d holds a value out of range", row + 1));
 
       clk = field[0][0];
@@ -81,7 +81,7 @@ module bostra_ctrl_tb;
       compare("swap", swap, field[8][0]);
       compare("int_rst", int_rst, field[9][0]);
       compare("chop", chop, field[10][0]);
-      compare("code", code, field[11][7:0]);
+      compare("code", code, field[11][10:0]);
       compare("done", done, field[12][0]);
       #(STEP / 2);
     end
