@@ -10,7 +10,9 @@ PERIOD = 125e-6
 PHASE_1_SAMPLE = 62.2e-6
 PHASE_2_SAMPLE = 124.7e-6
 CODE_SETTLE = 10e-6
-CODE_BITS = 8
+CODE_BITS = 11
+# 1 ohm meters in the VDDA branch of each block, in the metered top of the power_blocks bench
+BLOCK_METERS = ("bias", "core", "array", "sc", "ota", "cmp", "clk")
 
 # saturation of the clip bench, read early in phase 2 of the last wait cycle and just before cycle 0:
 # a saturated integrator has an output within RAIL_MARGIN of a rail and has lost its virtual ground,
@@ -126,14 +128,25 @@ def conversion_figures(columns, length, start=None):
         "dvbe_mv": delta_vbe * 1e3,
     }
     if "i(vdda)" in columns:
-        window = (time >= start) & (time <= start + length * PERIOD)
-        if window.sum() < 2:
-            raise MeasureError("no supply current samples in the conversion")
-        charge = np.trapezoid(columns["i(vdda)"][window], time[window])
-        current = -charge / (time[window][-1] - time[window][0])
+        current = -mean_current(time, columns["i(vdda)"], start, length)
         figures["analog_current_na"] = current * 1e9
         figures["analog_power_uw"] = current * supply[-1] * 1e6
+    for block in BLOCK_METERS:
+        name = meter(block)
+        if name in columns:
+            figures[f"{block}_current_na"] = mean_current(time, columns[name], start, length) * 1e9
     return figures
+
+
+def meter(block):
+    return f"@r.xdut.r{block}[i]"
+
+
+def mean_current(time, current, start, length):
+    window = (time >= start) & (time <= start + length * PERIOD)
+    if window.sum() < 2:
+        raise MeasureError("no supply current samples in the conversion")
+    return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def integrator_nodes(columns, at):
@@ -196,19 +209,24 @@ def array_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["conversion", "clip", "array"])
+    parser.add_argument("kind", choices=["conversion", "blocks", "clip", "array"])
     parser.add_argument("--length", type=int, default=256)
     parser.add_argument("--file", help="default: samples.txt or gains.txt in $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if arguments.kind in ("conversion", "clip"):
+        if arguments.kind in ("conversion", "blocks", "clip"):
             path = arguments.file or os.path.join(folder, "samples.txt")
             names = ["time", "v(vdda)", "v(rst)", "v(xdut.line_l)", "v(xdut.line_h)"]
             names += [f"v(code{bit})" for bit in range(CODE_BITS)]
             if arguments.kind == "conversion":
                 figures = conversion_figures(read_table(path, names), arguments.length)
+            elif arguments.kind == "blocks":
+                names += ["i(vdda)"] + [meter(block) for block in BLOCK_METERS]
+                figures = conversion_figures(read_table(path, names), arguments.length)
+                metered = sum(figures[f"{block}_current_na"] for block in BLOCK_METERS)
+                figures["unmetered_current_na"] = figures["analog_current_na"] - metered
             else:
                 columns = read_table(path, names + ["v(xdut.vop)", "v(xdut.von)", "v(xdut.sump)", "v(xdut.sumn)"])
                 figures = clip_figures(columns, arguments.length)

@@ -28,7 +28,7 @@ def conversion_table(code, length, vbe, delta_vbe, reset_fall, supply=1.2, curre
         "v(xdut.line_h)": np.where((within >= 100e-6) | (within < 2e-6), vbe + delta_vbe, vbe + 0.3),
     }
     ready = start + (length - 1) * PERIOD
-    for bit in range(8):
+    for bit in range(measure.CODE_BITS):
         level = supply if (code >> bit) & 1 else 0.0
         columns[f"v(code{bit})"] = np.where(time >= ready, level, 0.0)
     return columns
@@ -124,7 +124,7 @@ def clip_table(codes, balances, length=16, first_fall=2.19e-3, late=0, kick_at=-
         level[time >= begin + (length - 1) * PERIOD] = code
     columns["v(xdut.line_l)"] = line_l
     columns["v(xdut.line_h)"] = line_h
-    for bit in range(8):
+    for bit in range(measure.CODE_BITS):
         columns[f"v(code{bit})"] = np.where((level.astype(int) >> bit) & 1, supply, 0.0)
 
     # saturated from the kick to the reset in phase 1 of cycle 0
@@ -273,3 +273,31 @@ def test_command_prints_figures(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["alpha_error_pct"]) == pytest.approx(0, abs=1e-9)
     assert float(lines["ratio_bit1"]) == pytest.approx(9)
+
+
+def block_table(currents):
+    columns = conversion_table(code=3, length=16, vbe=0.5, delta_vbe=0.05, reset_fall=2.19e-3,
+                               current=-sum(currents.values()) - 20e-9)
+    for block, current in currents.items():
+        columns[measure.meter(block)] = np.full_like(columns["time"], current)
+    return columns
+
+
+def test_block_currents_and_their_remainder(tmp_path, capsys):
+    currents = {block: (index + 1) * 10e-9 for index, block in enumerate(measure.BLOCK_METERS)}
+    path = tmp_path / "samples.txt"
+    write_table(path, block_table(currents))
+    assert measure.main(["blocks", "--length", "16", "--file", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["bias_current_na"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(lines["clk_current_na"]) == pytest.approx(70.0, rel=1e-6)
+    assert float(lines["analog_current_na"]) == pytest.approx(300.0, rel=1e-6)
+    assert float(lines["unmetered_current_na"]) == pytest.approx(20.0, rel=1e-4)
+
+
+def test_block_currents_without_a_meter_fail(tmp_path):
+    columns = block_table({block: 10e-9 for block in measure.BLOCK_METERS})
+    del columns[measure.meter("ota")]
+    path = tmp_path / "samples.txt"
+    write_table(path, columns)
+    assert measure.main(["blocks", "--length", "16", "--file", str(path)]) == 1
