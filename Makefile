@@ -29,3 +29,5 @@ include mk/crossings.mk
 include mk/dummy.mk
 include mk/curves.mk
 include mk/linearity.mk
+include mk/noise.mk
+include mk/datasheet.mk

@@ -451,8 +451,9 @@ def noise_deck(header, netlist, nodesets=None):
         "destroy all",
         "",
         "* sampled noise of the two top plates in phase 1, from the conversion rate up",
-        "noise v(top, xsc.dtop) vnoise dec 5 30 1g",
+        "noise v(top, xsc.dtop) vnoise dec 5 30 1g 1",
         "echo \"noise_phase1 = $&onoise_total\" >> noise.txt",
+        f"print all > {noise_file(1)}",
         "destroy all",
         "",
         "* summing-node noise in phase 2",
@@ -462,14 +463,118 @@ def noise_deck(header, netlist, nodesets=None):
     for name, level in phase_two.items():
         lines.append(f"alter v{name} dc = $&high" if level else f"alter v{name} dc = 0")
     lines += [
-        "noise v(sump, sumn) vnoise dec 5 30 1g",
+        "noise v(sump, sumn) vnoise dec 5 30 1g 1",
         "echo \"noise_phase2 = $&onoise_total\" >> noise.txt",
+        f"print all > {noise_file(2)}",
         "rusage all",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def noise_file(phase):
+    return f"noise_devices_{phase}.txt"
+
+
+def noise_sources(path):
+    """Output noise of every noise source of a solve, as (device, volts), and the solve's onoise_total.
+
+    The summary of each device in the integrated plot is skipped, because for the kit's OSDI devices
+    ngspice-45 fills it with an input-referred figure. Each device is therefore the sum of its own
+    sources, and their root sum of squares must give onoise_total.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"no file {path}")
+    total = None
+    named = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, _, value = line.partition("=")
+            name = name.strip().lower()
+            try:
+                value = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}: unreadable line {line.strip()!r}") from None
+            if not math.isfinite(value) or value < 0:
+                raise SimulationError(f"{path}: unreadable line {line.strip()!r}")
+            if name == "onoise_total":
+                total = value
+            elif name.startswith("onoise_total_"):
+                named.append((name[len("onoise_total_"):], value))
+            elif not name.startswith("inoise_total"):
+                raise SimulationError(f"{path}: unexpected vector {name}")
+    if total is None or not named:
+        raise SimulationError(f"{path}: no onoise_total and device noise")
+
+    # a device's summary is the name that its sources extend by an underscore
+    names = {name for name, _ in named}
+    devices = set()
+    for name in names:
+        for index, letter in enumerate(name):
+            if letter == "_" and name[:index] in names:
+                devices.add(name[:index])
+    sources = []
+    for name, value in named:
+        if name in devices:
+            continue
+        cuts = [index for index in range(len(name) - 1, 0, -1) if name[index] == "_" and name[:index] in devices]
+        if not cuts:
+            raise SimulationError(f"{path}: noise source {name} has no device")
+        sources.append((name[:cuts[0]], value))
+    summed = math.sqrt(sum(value ** 2 for _, value in sources))
+    if not math.isclose(summed, total, rel_tol=1e-6, abs_tol=1e-15):
+        raise SimulationError(f"{path}: the sources add up to {summed:.6g} V, not onoise_total {total:.6g} V")
+    return sources, total
+
+
+NOISE_GROUPS = ("core", "bias", "ota", "top_switches", "array", "cint", "chopper", "bench")
+# groups of the noise deck's own instances; bostra_sc is split below. XMcmp, the output loads, Ren and
+# Rnoise stand for the comparator, the enable driver and the reference input
+NOISE_INSTANCES = {"xcore": "core", "xbias": "bias", "xota": "ota", "xarray": "array",
+                   "rdc_p": "cint", "rdc_n": "cint", "xmcmp": "bench", "xcl_p": "bench", "xcl_n": "bench",
+                   "ren": "bench", "rnoise": "bench"}
+SC_NOISE = (("top_switches", r"xm[td][12]|xdum\d+"),
+            ("cint", r"xmr[pn]|xmr[ai]\d|xci[pn]"),
+            ("chopper", r"xm[io][a-d][np]|xmc[12][np]"))
+
+
+def noise_group(device):
+    """Group of a device in the budget, from its ngspice name (n.xsc.xmt1.nsg13_lv_nmos, rdc_p)."""
+    path = device.split(".")[1:-1] if "." in device else [device]
+    if path and path[0] == "xsc":
+        for group, pattern in SC_NOISE:
+            if len(path) > 1 and re.fullmatch(pattern, path[1]):
+                return group
+    elif path and path[0] in NOISE_INSTANCES:
+        return NOISE_INSTANCES[path[0]]
+    raise SimulationError(f"noise source of {device} belongs to no group")
+
+
+def noise_budget(path):
+    """Output noise of each group of a solve in volts, and the solve's onoise_total."""
+    sources, total = noise_sources(path)
+    variance = dict.fromkeys(NOISE_GROUPS, 0.0)
+    for device, value in sources:
+        variance[noise_group(device)] += value ** 2
+    return {group: math.sqrt(value) for group, value in variance.items()}, total
+
+
+def noise_budgets(folder, top_gain, totals):
+    """Each group of both solves in volts on Cint, scaled as the noise estimate.
+
+    totals are the solves' onoise_total as noise.txt holds them, which the groups must add up to.
+    """
+    budgets = {}
+    for phase, expected in zip((1, 2), totals):
+        groups, total = noise_budget(os.path.join(folder, noise_file(phase)))
+        if not math.isclose(total, expected, rel_tol=1e-4):
+            raise SimulationError(f"{noise_file(phase)} holds {total:.6g} V of noise, noise.txt {expected:.6g} V")
+        budgets[f"phase{phase}"] = {group: top_gain * value for group, value in groups.items()}
+    return budgets
 
 
 def settled_nodes(path):
@@ -660,6 +765,8 @@ def read(folder, wiring, supply, supplies, temperatures, transient_temperatures=
         "core": core,
         "charge": charge,
     }
+    top_gain = sum(values["block_capacitance"]) / values["cint"]
+    values["noise_budget"] = noise_budgets(folder, top_gain, (scalars["noise_phase1"], scalars["noise_phase2"]))
     if span_charge:
         values["charge_temperatures"] = span_charge
     if chopped_charge:

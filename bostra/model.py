@@ -23,12 +23,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from bostra import blocks
-from bostra.schedule import Controller
+from bostra.schedule import LENGTHS, Controller
 
 EQUATION = os.path.join(os.path.dirname(__file__), "equation.json")
 TRIM_TEMPERATURE = 37.0
 TRIM_CONVERSIONS = 8
 TRIM_DRAWS = 20
+RESOLUTION_CONVERSIONS = 100
 LENGTH = 256
 SPAN = (25.0, 45.0)
 SPAN_STEP = 1.0
@@ -94,6 +95,23 @@ class Blocks:
         # and at both ends of the supply range with CHOP high
         self.chopped = {round(float(label), 2): self.checked(transfers, f"{label} V with CHOP high")
                         for label, transfers in values.get("charge_chopped", {}).items()}
+
+        # noise of each group in volts on Cint, which the nominal run adds
+        self.noise_budget = None
+        if "noise_budget" in values:
+            try:
+                self.noise_budget = {phase: {str(group): float(value)
+                                             for group, value in values["noise_budget"][phase].items()}
+                                     for phase in ("phase1", "phase2")}
+            except (KeyError, TypeError, ValueError, AttributeError) as error:
+                raise ModelError(f"garbled noise budget ({error})") from None
+            contributions = [value for phase in self.noise_budget.values() for value in phase.values()]
+            if (self.noise_budget["phase1"].keys() != self.noise_budget["phase2"].keys()
+                    or not all(math.isfinite(value) and value >= 0 for value in contributions)):
+                raise ModelError("garbled noise budget")
+            total = math.sqrt(sum(value ** 2 for value in contributions))
+            if not math.isclose(total, self.noise_sigma(), rel_tol=1e-3):
+                raise ModelError("the noise budget does not add up to the noise estimate")
 
     @staticmethod
     def checked(transfers, label):
@@ -348,6 +366,18 @@ def trim_noise(block_parameters, equation, seed=SEED, draws=TRIM_DRAWS):
     return float(np.std(trims, ddof=1))
 
 
+def resolution(block_parameters, equation, length, seed=SEED, conversions=RESOLUTION_CONVERSIONS):
+    """Standard deviation of single readings at 37 C over conversions with noise, in degrees.
+
+    It holds the noise and the quantization of one conversion of the given length, and no mismatch.
+    """
+    loop = Loop(block_parameters, noise=True)
+    rng = random.Random(f"{seed} resolution {length}")
+    readings = [reading(equation, loop.convert(TRIM_TEMPERATURE, length, rng).code, length)
+                for _ in range(conversions)]
+    return float(np.std(readings, ddof=1))
+
+
 def supply_shift(block_parameters, equation, chopped=True):
     """Shift of the balance between 1.1 and 1.3 V at 37 C, in degrees.
 
@@ -422,11 +452,18 @@ def figures(folder, block_parameters, sample):
         _, held = systematic_error(Loop(block_parameters, carried=False), equation, temperatures)
         values["residue_over_temperature_c"] = float(np.abs(errors - held).max())
     if not sample:
+        budget = block_parameters.noise_budget
+        if budget is None:
+            raise ModelError("the block parameters of the nominal run hold no noise budget")
+        for group in budget["phase1"]:
+            values[f"noise_{group}_uv"] = 1e6 * math.hypot(budget["phase1"][group], budget["phase2"][group])
         shift, balances = supply_shift(block_parameters, equation)
         values["supply_shift_c"] = shift
         values["balance_1v1"] = balances[0]
         values["balance_1v3"] = balances[1]
         values["supply_shift_estimated_offset_c"] = supply_shift(block_parameters, equation, chopped=False)[0]
+        for length in sorted(LENGTHS.values()):
+            values[f"resolution_{length}_c"] = resolution(block_parameters, equation, length, SEED + sample)
         for supply in blocks.SUPPLIES:
             label = f"{supply:.1f}".replace(".", "v")
             values[f"ota_offset_step_{label}_mv"] = 1e3 * block_parameters.offset_step(supply)

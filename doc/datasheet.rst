@@ -1,7 +1,7 @@
 Bostra temperature sensor
 =========================
 
-Bostra is an on-die temperature sensor for IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per conversion of 256 cycles of an 8 kHz clock (32 ms). After one trim at 37 C a reading is within 0.8 C over that range, at every process corner and over mismatch (model, 3 sigma). The sensor works from 0 to 70 C. Its code covers about 15 to 56 C and clips to 0 or 255 beyond (model, ``doc/linearity.rst``).
+Bostra is an on-die temperature sensor for IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 11-bit code once per conversion, of 256 cycles of an 8 kHz clock (32 ms) by default, or of 16, 128 or 2048 cycles (2048 cycles take 256 ms and resolve about 0.026 C rms). After one trim at 37 C a reading is within 0.8 C over that range, at every process corner and over mismatch (model, 3 sigma). The sensor works from 0 to 70 C. Its code covers about 15 to 56 C and clips to 0 or len - 1 beyond (model, ``doc/linearity.rst``).
 
 Two diode-connected npn13G2 groups are biased at a current ratio of 1 to 6 and give VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10), so that the fraction of ones of a conversion is
 
@@ -104,7 +104,7 @@ Pins
      - low holds the logic in reset; a rise starts the 16-cycle wait
    * - len[1:0]
      - input
-     - conversion length: 0 (and 3) for 256 cycles, 1 for 128, 2 for 16; sampled at cycle 0
+     - conversion length: 0 for 256 cycles, 1 for 128, 2 for 16, 3 for 2048; sampled at cycle 0
    * - bit_in
      - input
      - BIT from ``bostra_top``
@@ -120,7 +120,7 @@ Pins
    * - chop
      - output
      - to CHOP; rises at cycle len/2
-   * - code[7:0]
+   * - code[10:0]
      - output
      - count of ones of the last complete conversion, 0 to len - 1; held until the next conversion completes or rst_n falls
    * - done
@@ -202,12 +202,53 @@ Each part is trimmed once at a known die temperature of 37 C:
 2. Turn each code into a temperature with the equation above and T_trim = 0.
 3. Store T_trim = 37 C minus the mean of the 8 readings.
 
-A reading after the trim is one conversion of 256 cycles. Its error has two parts, which the table below gives apart. The systematic error is what a part reads off the true temperature after the trim, without noise, and it is set by mismatch, process and temperature. The error of a single reading adds the noise and the quantization of one conversion to it, after a trim from 8 conversions with noise. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), and the trim averages 8 conversions to keep its own noise at 0.02 to 0.04 C (CI run on 9b87db6). For 128 or 16 cycles the same equation applies with len - 1 in mu', at a coarser step.
+A reading after the trim is one conversion of 256 cycles. Its error has two parts, which the table below gives apart. The systematic error is what a part reads off the true temperature after the trim, without noise, and it is set by mismatch, process and temperature. The error of a single reading adds the noise and the quantization of one conversion to it, after a trim from 8 conversions with noise. One code is 0.164 C at 37 C. The estimated noise of one conversion is about 0.5 code rms (0.08 C), and the trim averages 8 conversions to keep its own noise at 0.02 to 0.04 C (CI run on 9b87db6). For 16, 128 or 2048 cycles the same equation applies with len - 1 in mu'. The systematic error is the same at every length, because the balance does not depend on it, while the noise and the step of one code fall with the length (see Resolution).
+
+Resolution
+~~~~~~~~~~
+
+The resolution is the standard deviation of single readings at 37 C over 100 conversions with the model's noise estimate and without mismatch, so it holds both the noise and the quantization of one conversion. The noise of a first-order incremental conversion falls as the square root of its length and its code step as the length, so the 2048-cycle conversion resolves about a quarter of the 256-cycle noise. Its figure is the row resolution_2048 (at most 0.05 C at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - len
+     - Conversion time
+     - One code at 37 C
+     - Resolution, tt
+     - Resolution, ss_cold
+     - Resolution, ff_hot
+   * - 16
+     - 2 ms
+     - 2.79 C
+     - 0.715 C
+     - 1.328 C
+     - 1.361 C
+   * - 128
+     - 16 ms
+     - 0.330 C
+     - 0.144 C
+     - 0.159 C
+     - 0.154 C
+   * - 256
+     - 32 ms
+     - 0.164 C
+     - 0.095 C
+     - 0.111 C
+     - 0.102 C
+   * - 2048
+     - 256 ms
+     - 0.020 C
+     - 0.026 C
+     - 0.030 C
+     - 0.028 C
+
+The resolutions were computed by ``bostra.model.resolution`` from the nominal block parameters of the three corners of the CI run on 9b87db6 (noise estimates of 1.095, 1.205 and 1.117 mV on Cint in each cycle), the calculation that the model bench now prints as ``resolution_<len>_c``. A 16-cycle reading is set by its code step.
 
 Conversion timing
 -----------------
 
-A conversion runs len cycles of CLK (32 ms for 256 cycles at 8 kHz). After rst_n or en rises, ``bostra_ctrl`` holds int_rst for 16 cycles (2 ms) while the bias starts, and then runs conversions back to back. In cycle 0 of each conversion the integrator is reset and the bit is forced to 0. done pulses for one cycle at the falling edge of CLKD in the last cycle, when code is loaded, so the first done comes 16 + len cycles after en rises and the next one len cycles later. code holds until the next conversion completes or rst_n falls, so a reading survives a low en.
+A conversion runs len cycles of CLK (2, 16, 32 or 256 ms for 16, 128, 256 or 2048 cycles at 8 kHz). After rst_n or en rises, ``bostra_ctrl`` holds int_rst for 16 cycles (2 ms) while the bias starts, and then runs conversions back to back. In cycle 0 of each conversion the integrator is reset and the bit is forced to 0. done pulses for one cycle at the falling edge of CLKD in the last cycle, when code is loaded, so the first done comes 16 + len cycles after en rises and the next one len cycles later. code holds until the next conversion completes or rst_n falls, so a reading survives a low en.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +485,127 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - make layout
 
 The figures named CI run on 9b87db6 come from that run of ``.ci/run`` on a clean clone (20 model samples at each corner, the agree runs, and every transistor bench at its corners). Model run A is ``signoff sim signoff/bostra.toml model --corner tt,ss_cold,ff_hot --samples 3`` on 148d70d, with the figures computed again under the committed equation (``python3 -m bostra.model replay``); its noise figure comes from 300 conversions of its tt run with noise, at an estimate of about 1.0 to 1.1 mV on Cint in each cycle, where the CI run reads 1.095 mV at tt without mismatch.
+
+Noise budget
+------------
+
+The noise of a cycle is an estimate from two .noise solves of the integrator, across the top plates in phase 1 and across the summing nodes in phase 2, from 30 Hz to 1 GHz. ngspice gives each noise source of both solves, and the budget groups them and scales them to volts on Cint as the model does (1-sigma per cycle, the root sum of squares over both phases):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - tt
+     - ss_cold
+     - ff_hot
+     - Share at tt
+   * - OTA
+     - 703 uV
+     - 767 uV
+     - 750 uV
+     - 41%
+   * - top plate switches of bostra_sc
+     - 646 uV
+     - 671 uV
+     - 649 uV
+     - 35%
+   * - input and output choppers
+     - 394 uV
+     - 528 uV
+     - 348 uV
+     - 13%
+   * - core lines (bipolar core and its sources)
+     - 237 uV
+     - 240 uV
+     - 239 uV
+     - 5%
+   * - array switches (kT/C of the array)
+     - 235 uV
+     - 236 uV
+     - 252 uV
+     - 5%
+   * - bias
+     - 147 uV
+     - 145 uV
+     - 150 uV
+     - 2%
+   * - reset switches and dc path of Cint (kT/C of Cint)
+     - 5 uV
+     - 6 uV
+     - 5 uV
+     - below 0.1%
+   * - total
+     - 1095 uV
+     - 1205 uV
+     - 1117 uV
+     - 
+
+The budget comes from the noise decks of the nominal runs of the CI run on 9b87db6, solved again with the per-source output on d55fef9 with the changes of this release in the working tree, and the model bench prints it as ``noise_<group>_uv``. A seeded transient check at tt (``make noise-check``) found the estimate pessimistic: the switches' noise at the summing nodes in phase 2 hardly reaches Cint, which takes about a quarter of the variance at tt away (failures note on the noise estimate). The reading, trim and resolution figures use the .noise estimate.
+
+Supply current and figure of merit
+----------------------------------
+
+The analog supply current of each block while converting, at tt, 1.2 V and 27 C, is measured in the whole circuit through a 1 ohm meter in the VDDA branch of each block (``signoff sim benches/datasheet.toml power_blocks --corner tt``, ``make power-blocks``, on d55fef9 with the changes of this release in the working tree, 16-cycle conversion):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Share
+   * - bostra_core (seven 45 nA unit sources, cascodes, crossbar)
+     - 315.6 nA
+     - 32%
+   * - bostra_ota
+     - 290.1 nA
+     - 30%
+   * - bostra_bias (PTAT reference, replicas, VCM follower)
+     - 169.6 nA
+     - 17%
+   * - bostra_comparator
+     - 122.5 nA
+     - 13%
+   * - bostra_clkgen
+     - 77.9 nA
+     - 8%
+   * - bostra_array and bostra_sc (switch drivers and leakage)
+     - 1.4 nA
+     - 0.1%
+   * - total (VDDA)
+     - 977.2 nA, 1.173 uW
+     - 
+
+The energy of a conversion is the analog power times its length, and the resolution figure of merit is that energy times the square of the resolution (the 1-sigma spread of single readings, section Resolution, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Power
+     - Conversion time
+     - Energy
+     - Resolution
+     - Figure of merit
+   * - Bostra, 256 cycles
+     - 1.17 uW
+     - 32 ms
+     - 37.5 nJ
+     - 0.095 C
+     - 337 pJ K^2
+   * - Bostra, 2048 cycles
+     - 1.17 uW
+     - 256 ms
+     - 300 nJ
+     - 0.026 C
+     - 204 pJ K^2
+   * - the sensor with multi-ratio pre-gain and BDWA (Law et al., Section VI, Table III)
+     - 1.1 uW
+     - 0.5 s (2 samples a second)
+     - 550 nJ
+     - 0.01 C
+     - 55 pJ K^2
+
+The published sensor is 3.7 times better at 2048 cycles. It spends about twice the energy of a 2048-cycle conversion and reaches a resolution 2.6 times finer, so the gap lies in the noise per cycle rather than in the power. To close it at 2048 cycles the noise variance per cycle must fall 3.7 times. The OTA and the top plate switches hold three quarters of it, so both must fall: the OTA's input pair and load noise through a larger current or larger devices, and the top switches' kT/C through larger top plate and integrating capacitors. The current of the OTA is 30% of the supply, so an OTA at twice the current alone would cost more energy than it saves in noise. Its resolution is the figure of its comparison table, and whether it is a 1-sigma figure is not stated there.
 
 Curves
 ------

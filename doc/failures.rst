@@ -265,6 +265,10 @@ In the CI run on 9b87db6, which carries that change, the faults took 436 s and t
 
 Where the time goes was measured once more on the 16-cycle power deck at tt, from the run folder of that CI run, outside signoff. With the 240 MOS of the 24 switch cells' decoders (the D, V and VP inverters and the BUSY gate) replaced by ideal behavioural sources of the same logic, the deck took 140,019 iterations against 141,302 and 368 CPU s against 523 s, the two run side by side on an otherwise idle machine, with code 5 against 5.127, VBE 522.283 mV and delta-VBE 47.4551 mV. The iterations hardly change, so the time follows the number of evaluated MOS: the decoders, a third of the circuit's MOS, cost 30% of the time. This is no design change, only a measure of the lever: a switch cell whose gates come straight from the logic would save up to that much, which by the same ratio would bring conv to about 51 minutes, still above the 40 of the aim. Because the supply shift also needs that cell redrawn (failures note on the supply shift), both items point to the same next step.
 
+That cell is now redrawn with 9 MOS against 16. D drives one inverter for the delta-VBE switch, V gates the T switch directly, and the idle hold is a series pair of p devices gated by V and D, which conducts only while both are low, so no decode gate is needed. Its on-conductance is 1.3 uS against 11.2 uS, which settles an idle block's 180 fF plate in about 0.15 us of the 62 us half cycle, and the on and off pattern of every mode in both phases is that of the old cell (a scratch deck of both cells at tt). The array has 221 MOS against 389. On the 16-cycle power deck at tt, the two cells run side by side, the analysis took 388.7 CPU s against 517.1 s, with 144,341 iterations against 141,302, code 5 against 5.118 predicted (5.113 with the old cell), VBE 522.27 mV, delta-VBE 47.445 mV and 1.173 uW against 1.176 uW (``signoff sim signoff/bostra.toml power --corner tt`` on copies of the working tree of d55fef9 with each cell). An iteration costs 26% less, which would bring conv to about 55 minutes, still above the 40 of the aim.
+
+The bench that meters the supply current of each block (``benches/power_blocks.sp``) first put a 0 V source in the VDDA branch of each block. At tt its 16-cycle conversion reached the bench's 30-minute limit, and a second run had not ended after 29 CPU minutes when it was stopped, where the same deck without meters takes 6.5. The cause was not found, because the run stops without a log of its steps. With a 1 ohm resistor as the meter, read through its current, it ran like the power deck, and the meters drop about 1 uV.
+
 OTA
 ---
 
@@ -415,12 +419,25 @@ The input chopper now has 0.15 um devices (0.66 pA more a node), the top plate s
      - input chopper at 0.15 um, top switches at 0.3 um, DTOP 60 fF
      - 0.080 C, 0.066 to 0.082 C over 40 to 120 fF (the half sweep, below), 0.027 C at tt, 0.008 C at ss_cold
      - the same command on 2e190b3 at each corner, and ``make dummy-sweep`` on 653f5eb
+   * - 4
+     - block switch cell of 9 MOS, idle hold as a series pair of 0.3 um p devices gated by D and V
+     - 0.063 C (0.078 C with the old cell in the same comparison)
+     - ``signoff sim signoff/bostra.toml model --corner ff_hot --samples 0`` on a copy of the working tree of d55fef9 with the new cell, beside a copy with the old one
 
 At the crossings the shift reads 0.008 C (ss_wcs_1v3_0c), 0.080 C (ff_bcs_1v1_70c), 0.007 C (ss_bcs_1v1_0c) and 0.126 C (ff_wcs_1v1_70c), where the lower PTAT current raises the line impedance (``signoff sim crossings/crossings.toml model --samples 0`` on 2e190b3). The last one misses even the 0.1 C of the row. The top plate switches at 0.3 um cost about 0.009 C there and halve the slope against DTOP's load at ff_hot, and they were kept for the slope. The three attempts, the best figure of 0.072 C at ff_hot and the crossing stand in ``signoff/pending``.
 
 The dummy sweep of attempt 3 repeated only the transients with CHOP low at each wire load, while the supply shift takes the mean of both chop states, so its spread over the load was half of what the load does. Its test caught it once the figure had moved to both chop states, and ``make test`` failed on 41f9aaa. The sweep now repeats the transients of both chop states. From the nominal ff_hot run of the CI run on 41f9aaa it reads 0.0793 C at 40 fF, 0.0778 C at 60 fF, the figure of that CI run, and 0.0669 C at 120 fF (``python3 -m bostra.dummy_sweep`` on a copy of that run folder for each load, on the commit that mends the sweep). The range of attempt 3 above is the earlier, half sweep.
 
+Attempt 4 redrew the block switch cell for the conversion time (failures note on whole-circuit numerics). Its idle hold was a 1 um p device, held off with its gate at VDDA by a decode gate. It is now two 0.3 um p devices in series, gated by V and D, and in phase 1 at ff_hot, 70 C and 0.5 V on the node the pair puts 1.77 pA into LINE_L against 3.18 pA, and 0.57 pA more at 1.3 V than at 1.1 V against 1.02 pA, about 11 pA less over the 24 cells (a scratch deck of one device, outside signoff). The shift at ff_hot fell to 0.063 C, still above 0.05 C. The 0.6 um delta-VBE switch and the stacked pull-up named above are not drawn yet.
+
 The planted fault ``bias_mirror_short`` still fails the row, 0.180 C at ff_hot against 0.080 C without it (``signoff sim`` of the model on a copy of 2e190b3 with the patch). Its comments said that both drains of the amplifier's pair follow VDDA and that the short loads run at seventy times the current density. The drains do sit a fixed 140 mV apart at every supply, and the offset moves by 0.7 mV from 1.1 to 1.3 V as the pair's drain-source voltage grows, which the loop gain does not remove. The loads run at about a seventieth of the unit source's density. The patch's comments now say so.
+
+Noise estimate
+--------------
+
+The model's noise per cycle is an estimate from two .noise solves, across the top plates in phase 1 and across the summing nodes in phase 2. It was checked in the charge transient of the nominal tt run (``make noise-check`` on the tt block parameters of the CI run on 9b87db6). White trrandom currents were placed across the four top plate switches and the OTA's input pair, sized from the solves, in the last transfer only. Over 20 fixed seeds the integrator step spread by 448 uV on Cint. The solves give 782 uV for the same devices, or 590 uV within the band that the sources cover (steps of 20 ns, and 5 ns for the phase 2 switches). With the phase 2 top switches alone the step spread by 23 uV against 338 uV in band, so their noise at the summing nodes does not reach Cint, and the remaining devices agree with their estimate within the spread (448 against 484 uV). The estimate is therefore pessimistic by at least the phase 2 switch share, about a quarter of the variance at tt. Noise above the sources' band was not checked, and an OTA-only run was not finished. The reading, trim and resolution figures still use the .noise estimate.
+
+The per-device summary of the integrated noise plot holds an input-referred figure for the kit's OSDI devices in ngspice-45, about 1e5 to 1e6 times the output noise. The budget therefore sums each device's own sources, whose root sum of squares matches onoise_total.
 
 Logic bench
 -----------
@@ -437,3 +454,5 @@ OpenROAD stopped with signal 11 in ``sta::max_fanout_violation_count`` when no c
 The antenna report of the detailed router is empty when the design is clean, and the first script failed on it. The antenna count is now read from the last "Found N net violations" line of the routing log, and the script fails when that line is missing.
 
 The platform's KLayout deck (the flow's own ``make drc``) leaves 15 global density markers on the bare 197 um block (Activ, GatPoly and Metal1 to TopMetal2), and 11 with the flow's metal fill, because Activ and GatPoly density cannot be filled at block level. Density is met by the chip's fill, and these markers are not counted in the flow's violations.
+
+With the cycle counter, the count of ones and code widened to 11 bits for the 2048-cycle conversion, the clock net has 118 sinks, and the H-tree built with a buffer every 100 um placed no buffer at any branching point. The root buffer drove all 16 clusters, which the fanout limit of 8 counts as a violation at both corners (``flow/run.sh`` on the working tree of d55fef9 with the wider counters). With a buffer every 40 um the tree is one level deeper and the flow ends with no violation, setup slack 797.7 ns and hold slack 0.124 ns. Branching-point buffers every 30 um gave the same, with 63 clock buffers against 43, and ``-balance_levels`` alone left the violation.

@@ -299,3 +299,65 @@ def test_reading_error_and_trim_noise_follow_the_noise():
     assert np.abs(noisy).max() > np.abs(quiet).max()
     spread = model.trim_noise(model.Blocks(values), equation, draws=20)
     assert 0.01 < spread < 0.2
+
+
+def test_resolution_follows_the_noise_over_the_root_of_the_length():
+    values = ideal()
+    equation = model.Equation.fit(model.Loop(model.Blocks(values)), np.arange(25.0, 46.0))
+    assert model.resolution(model.Blocks(values), equation, 2048, conversions=5) == 0.0
+    step_zero, step_one = ideal_steps(37.0)
+    slope = abs(equation.slope(model.Loop(model.Blocks(values)).balance(37.0)))
+    top_gain = sum(values["block_capacitance"]) / CINT
+    for aim in (0.05, 0.1):
+        # noise per cycle on Cint that gives the aimed spread of a 2048-cycle reading
+        sigma = aim * np.sqrt(2048) * (step_zero - step_one) / slope
+        values["noise_phase1"] = sigma / top_gain
+        spread = model.resolution(model.Blocks(values), equation, 2048)
+        assert spread == pytest.approx(aim, rel=0.2)
+
+
+def with_budget(values):
+    """Block parameters with a noise budget that adds up to their noise estimate, in volts on Cint."""
+    top_gain = sum(values["block_capacitance"]) / CINT
+    values["noise_phase1"], values["noise_phase2"] = 3e-4 / top_gain, 4e-4 / top_gain
+    values["noise_budget"] = {"phase1": {"top_switches": 3e-4, "ota": 0.0},
+                              "phase2": {"top_switches": 2.4e-4, "ota": 3.2e-4}}
+    return values
+
+
+def test_noise_budget_is_read_and_must_add_up_to_the_estimate(tmp_path):
+    block_parameters = model.Blocks(with_budget(ideal()))
+    assert block_parameters.noise_budget["phase2"]["ota"] == pytest.approx(3.2e-4)
+    assert block_parameters.noise_sigma() == pytest.approx(5e-4)
+    assert model.Blocks(ideal()).noise_budget is None
+    garbled = []
+    for change in ("lost phase", "text", "negative", "other groups", "short"):
+        values = with_budget(ideal())
+        budget = values["noise_budget"]
+        if change == "lost phase":
+            del budget["phase2"]
+        elif change == "text":
+            budget["phase1"]["ota"] = "wide"
+        elif change == "negative":
+            budget["phase1"]["ota"] = -1e-6
+        elif change == "other groups":
+            budget["phase2"]["core"] = 0.0
+        else:
+            budget["phase2"]["ota"] = 3.0e-4
+        garbled.append(values)
+    garbled.append({**with_budget(ideal()), "noise_budget": [1e-4, 2e-4]})
+    for values in garbled:
+        path = tmp_path / "blocks.json"
+        path.write_text(json.dumps(values))
+        with pytest.raises(model.ModelError):
+            model.Blocks.load(path)
+
+
+def test_nominal_figures_print_each_group_and_need_the_budget(tmp_path):
+    figures = model.figures(str(tmp_path), model.Blocks(with_budget(ideal())), 0)
+    assert figures["noise_top_switches_uv"] == pytest.approx(1e6 * np.hypot(3e-4, 2.4e-4))
+    assert figures["noise_ota_uv"] == pytest.approx(320.0)
+    groups = [value for name, value in figures.items() if name.startswith("noise_") and name != "noise_estimate_uv"]
+    assert np.sqrt(np.sum(np.square(groups))) == pytest.approx(figures["noise_estimate_uv"])
+    with pytest.raises(model.ModelError, match="no noise budget"):
+        model.figures(str(tmp_path), model.Blocks(ideal()), 0)

@@ -1,13 +1,13 @@
 # Bostra
 
-Bostra is an on-die temperature sensor IP for a wearable low-power radio SoC on IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 8-bit code once per 256 cycles of an 8 kHz clock. A pair of diode-connected npn13G2 transistors, biased at a current ratio of 1 to 6, gives VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10) with block-based data weighted averaging (BDWA). Each bit value uses its own rotation of the twelve array columns, so the ratio of delta-VBE to VBE charge is set by unit counts averaged over one rotation rather than by the matching of single capacitors.
+Bostra is an on-die temperature sensor IP for a wearable low-power radio SoC on IHP SG13G2. It reads die temperature from 25 to 45 C and returns an 11-bit code once per conversion of 16, 128, 256 (the default) or 2048 cycles of an 8 kHz clock. A pair of diode-connected npn13G2 transistors, biased at a current ratio of 1 to 6, gives VBE and delta-VBE. A first-order incremental converter balances them through a 120-unit cap_cmim array that applies a multi-ratio pre-gain (alpha 18, k1 to k4 of 6, 9, 5 and 10) with block-based data weighted averaging (BDWA). Each bit value uses its own rotation of the twelve array columns, so the ratio of delta-VBE to VBE charge is set by unit counts averaged over one rotation rather than by the matching of single capacitors.
 
 The loop balances
 
     Q0 = Cu (108 dVBE - 9 VBE)     bit 0: 108 delta-VBE units, 9 VBE units
     Q1 = Cu (90 dVBE - 10 VBE)     bit 1: 90 delta-VBE units, 10 VBE units
 
-and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE / (VBE + 18 dVBE). The ratio p = 6 and the unit current of 45 nA put mu' near 0.5 at 35 C at the typical corner. The code covers about 15 to 56 C and clips at 0 and 255 beyond, so that the specified range of 25 to 45 C lies well inside it (`doc/linearity.rst`).
+and the fraction of ones is mu' = Q0 / (Q0 - Q1) = 15 mu - 9, with mu = 18 dVBE / (VBE + 18 dVBE). The ratio p = 6 and the unit current of 45 nA put mu' near 0.5 at 35 C at the typical corner. The code covers about 15 to 56 C and clips at 0 and len - 1 beyond, so that the specified range of 25 to 45 C lies well inside it (`doc/linearity.rst`).
 
 ## Block diagram
 
@@ -86,7 +86,7 @@ Two commands set up everything on a fresh machine with the tools of this workpla
     make conversion   # one 256-cycle conversion at 37 C on the typical corner; prints code and mu'
     make test         # the project's own tests
 
-`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make logic` runs the logic bench and reset test, and `make curves` draws the datasheet curves from the run folders of `signoff run`. `make linearity` runs the model from 0 to 70 C at every corner and writes `doc/linearity.rst`, a record too long for CI. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. A conversion takes about 73 minutes of CPU (see below).
+`make signoff` runs every configuration under `signoff/`, as `.ci/run` does. `make logic` runs the logic bench and reset test, and `make curves` draws the datasheet curves from the run folders of `signoff run`. `make linearity` runs the model from 0 to 70 C at every corner and writes `doc/linearity.rst`, a record too long for CI. `make layout` draws the array into `build/layout/bostra_array.gds`, and `make layout-png` renders `doc/bostra_array_layout.png` from it. `make crossings` runs each block's shortest bench at the four crossings and writes `doc/crossings.rst`, and `make offsets` runs the OTA offset bench over 30 mismatch samples. `make power-blocks` meters the supply current of each block in a 16-cycle conversion at tt, and `make noise-check` checks the model's noise estimate with seeded trrandom sources in the charge transient of a nominal tt model run (`NOISE_CHECK_RUN`); both feed the datasheet and run outside CI. A conversion takes about 73 minutes of CPU (see below).
 
 ## Pins
 
@@ -113,14 +113,14 @@ Two commands set up everything on a fresh machine with the tools of this workpla
 | clk | input | CLKD from `bostra_top` |
 | rst_n | input | asynchronous reset, active low; also clears code |
 | en | input | low holds the logic in reset; a rise starts the 16-cycle wait |
-| len[1:0] | input | conversion length: 0 (and 3) for 256 cycles, 1 for 128, 2 for 16; sampled at cycle 0 |
+| len[1:0] | input | conversion length: 0 for 256 cycles, 1 for 128, 2 for 16, 3 for 2048; sampled at cycle 0 |
 | bit_in | input | BIT from `bostra_top` |
 | d[23:0], v[23:0] | output | block modes, to D0..D23 and V0..V23 |
 | sel[6:0] | output | unit source steering, to SEL0..SEL6 |
 | swap | output | to SWAP |
 | int_rst | output | to RST; high through the wait and cycle 0 |
 | chop | output | to CHOP; rises at cycle len/2 |
-| code[7:0] | output | count of ones of the last complete conversion, 0 to len - 1; held until the next conversion completes or rst_n falls |
+| code[10:0] | output | count of ones of the last complete conversion, 0 to len - 1; held until the next conversion completes or rst_n falls |
 | done | output | one-cycle pulse that rises with the falling edge of CLKD in cycle len - 1, when code is loaded |
 
 A reading is mu' = (code - 0.5) / (len - 1). Conversions run back to back while en is high, and the first done comes about 16 + len cycles after en rises.
@@ -140,9 +140,11 @@ Every cell is a hand-written subcircuit in `spice/`, one file each, on the kit's
 | bostra_clkgen | VDDA VSSA CLK PH1 PH1B PH1E PH2 PH2B PH2E STROBE CLKD | non-overlapping phases (53 to 90 ns gap), top-plate phases leading the bottom-plate phases by 3.8 to 4.8 ns, a 1.4 to 2.9 us STROBE window gated by PH1B, CLKD 2.3 to 3.8 us after CLK from one 80 um device on each side |
 | bostra_top | VDDA VSSA CLK EN SEL0..SEL6 SWAP RST CHOP BIT CLKD D0..D23 V0..V23 | wiring of the cells above |
 
-The control logic is `rtl/bostra_ctrl.sv`, one synthesisable module clocked by CLKD. It holds int_rst for 16 cycles after rst_n or en rises, resets the integrator once per conversion (int_rst falls on the rising edge of CLKD in cycle 0), forces bit 0 in cycle 0, keeps a BDWA pointer, a source index and a swap bit for each bit value, changes the chop state at cycle len/2, and loads the count of ones into code with a one-cycle done pulse at the falling edge of cycle len - 1. The comparator input is named `bit_in`, because `bit` is a SystemVerilog keyword. `len` selects 256 (0), 128 (1) or 16 (2) cycles. `sel[i]` high sends unit source i to transistor A, and swap high makes B the low-current transistor.
+The control logic is `rtl/bostra_ctrl.sv`, one synthesisable module clocked by CLKD. It holds int_rst for 16 cycles after rst_n or en rises, resets the integrator once per conversion (int_rst falls on the rising edge of CLKD in cycle 0), forces bit 0 in cycle 0, keeps a BDWA pointer, a source index and a swap bit for each bit value, changes the chop state at cycle len/2, and loads the count of ones into code with a one-cycle done pulse at the falling edge of cycle len - 1. The comparator input is named `bit_in`, because `bit` is a SystemVerilog keyword. `len` selects 256 (0), 128 (1), 16 (2) or 2048 (3) cycles, and the cycle counter, the count of ones and code are 11 bits wide. `sel[i]` high sends unit source i to transistor A, and swap high makes B the low-current transistor.
 
 In the benches the logic runs in ngspice through d_cosim with Icarus (`benches/cosim/bostra_ctrl_cosim.sv`, built by `make cosim`). Its outputs leave through dac bridges and 2 kohm, which stand for the logic's own output cells, and reach the switches through the drivers inside each cell. The Icarus shim takes ports of at most 32 bits, so the wrapper has one input vector and three output vectors.
+
+No 2048-cycle conversion runs on transistors in CI. The circuit does the same thing in every cycle at every length, and a 256-cycle transistor conversion already takes over an hour of CPU. The logic bench covers the 2048-cycle schedule, and the model gives its resolution (resolution_2048).
 
 ## Choices where the plan left room
 
@@ -151,7 +153,7 @@ In the benches the logic runs in ngspice through d_cosim with Icarus (`benches/c
 | ratio p and unit current | p = 6, I_u = 45 nA at 27 C (PTAT) | centres mu' at 0.50 at 35 C with ten instances per transistor |
 | transistor size | 10 npn13G2 for each of A and B | averages the 10% per-instance area draw |
 | transistor node capacitors | 200 fF cap_cmim on each | absorbs the line kicks of the phase edges |
-| array switches | p devices to LINE_L and to the LINE_H bus, t switches to LINE_Z | an off n switch with gate and one terminal at ground leaks out of the diode lines |
+| array switches | p devices to LINE_L and to the LINE_H bus, t switches to LINE_Z, and an idle hold of two series p devices gated by D and V | an off n switch with gate and one terminal at ground leaks out of the diode lines, and the series hold needs no decode gate, so a cell has 9 MOS |
 | LINE_Z | the emitter node, joined to VSSA in `bostra_top` | the layout must run it as its own line from the emitter contacts |
 | VDDD, VSSD | not ports of `bostra_top` | the logic runs in the benches; the benches supply it from VDDD |
 | VCM | 0.36 to 0.47 V over every corner and 0 to 70 C | follower on a replica branch with 2 pF |
@@ -159,7 +161,7 @@ In the benches the logic runs in ngspice through d_cosim with Icarus (`benches/c
 
 ## Verification
 
-Every transistor row of the locked limits has a bench, run at every locked corner (tt, ss_cold, ff_hot). The benches are plain ngspice decks in `benches/`. The whole-circuit decks (`conv`, `clip`, `power`) share `benches/harness.inc`, which holds the clock, the enable, the logic and the device under test. Their figures, and those of the array bench, are computed by `bostra/measure.py` from what the decks write, and that module has its own tests in `tests/`.
+Every transistor row of the locked limits has a bench, run at every locked corner (tt, ss_cold, ff_hot). The benches are plain ngspice decks in `benches/`. The whole-circuit decks (`conv`, `clip`, `power`, `agree`) share `benches/harness.inc`, which holds the device under test and includes `benches/drive.inc` with the supplies, the clock, the enable and the logic. Their figures, and those of the array bench, are computed by `bostra/measure.py` from what the decks write, and that module has its own tests in `tests/`.
 
 | bench | rows | what it runs |
 |---|---|---|
@@ -175,7 +177,7 @@ Every transistor row of the locked limits has a bench, run at every locked corne
 | comparator | comparator_decisions, comparator_bit_changes (own rows) | comparator biased from `bostra_bias` and strobed by `bostra_clkgen`, inputs of +-1 mV and +-200 mV at VCM through 100 kohm onto 0.8 pF; the decision where the logic samples BIT, and the crossings of BIT in each cycle; prints the offset from two slow ramps |
 | clkgen | clkgen_gap, clkgen_early_lead, clkgen_strobe_in_phase1, clkgen_strobe_before_clkd, clkgen_clkd_fall, clkgen_clkd_rise (own rows) | clock generator loaded by the array, `bostra_sc`, the OTA and the comparator; non-overlap gap, lead of PH1E and PH2E, STROBE window, CLKD delays |
 | ota_offset | none | OTA in `bostra_sc` in unity feedback, input offset and the residue of the chopper, over mismatch samples (`make offsets`) |
-| model (command) | inaccuracy_high, inaccuracy_low and their stretch rows, reading_error_high, reading_error_low (own rows), supply_shift | `python3 -m bostra.model bench`: the block decks of the model at the corner and sample, then the noise-free balance at each degree from 25 to 45 C after a trim at 37 C, and single conversions with noise |
+| model (command) | inaccuracy_high, inaccuracy_low and their stretch rows, reading_error_high, reading_error_low, resolution_2048 (own rows), supply_shift | `python3 -m bostra.model bench`: the block decks of the model at the corner and sample, then the noise-free balance at each degree from 25 to 45 C after a trim at 37 C, and single conversions with noise; the nominal run adds the spread of 100 conversions with noise at 37 C at each length |
 | agree (command) | model_agreement, model_agreement_fine (own row) | `python3 -m bostra.agree`: a 128-cycle whole-circuit conversion at 37 C (`benches/agree.sp` with `benches/harness.inc`), then the model's own block decks and its prediction of the same conversion; the fine mu' of the transistor conversion, from its code and its final integrator state, against the model's balance |
 | logic (command) | logic_bench, logic_reset | `python3 -m bostra.logic`: the self-checking testbench and the reset test of `bostra_ctrl` in Icarus Verilog, against vectors that `bostra/schedule.py` writes |
 | flow (command) | flow_violations, flow_setup_slack, flow_hold_slack | `flow/run.sh`: the stock OpenROAD flow on `bostra_ctrl` for the ihp-sg13g2 platform, timed after routing at the slow and fast corners |
@@ -197,6 +199,12 @@ Each cycle moves a charge into Cint, written as a voltage on Cint, `step = gD dV
 
 A reading is `T = a0 + a1 mu' + a2 mu'^2 + T_trim` with mu' = (CODE - 0.5)/(len - 1). The equation is fitted once to the balance of the nominal typical corner (`python3 -m bostra.model fit`) and kept in `bostra/equation.json`, which names its run. The same equation serves every corner and sample. The figures of inaccuracy_high and inaccuracy_low are the systematic error of the sample: the noise-free balance at each degree from 25 to 45 C through the equation, with T_trim set from the noise-free balance at 37 C. The error of a single reading (reading_error_high and reading_error_low) is that of one conversion with noise at each degree, after a T_trim of 37 C minus the mean reading of 8 conversions at 37 C with noise, and the spread of that trim over noise draws is printed as `trim_noise_c`. supply_shift is the change of the balance, over the BDWA rotation, the seven sources and the swap, between 1.1 and 1.3 V at 37 C with the residue of each supply's transient and the offset removed by both chop states, times the slope of the equation. `make dummy-sweep` repeats a nominal run's charge transient with the dummy top plate's wire load from 40 to 120 fF. `python3 -m bostra.model replay FOLDER` computes the figures again from the block parameters that a run left in its folder. The tests in `tests/test_model.py` check the loop against known answers: ideal blocks give mu' = 15 mu - 9, one block 1% large leaves the residue of a hand calculation, an offset of either sign moves the two halves of a conversion oppositely while the chop cancels it, and a missing or garbled parameter file fails.
 
+### Behavioural view
+
+`benches/logic/bostra_top_behavioural.sv` is a behavioural model of `bostra_top` for the digital simulation of an SoC, with `bostra_ctrl` and without transistors. It is not the product. It has the macro's logic pins, with SEL0..SEL6 as the vector `SEL[6:0]` and no supplies, and takes the die temperature in C from the real input `TEMP`, which defaults to the parameter `TEMPERATURE` (37.0). At every rising edge of CLK it adds the model's charge step of the block modes, the source steering, the swap and the chop that the logic set, after clearing the integrator while RST is high. BIT compares the integrator with the comparator offset `STROBE_DELAY_US` (0.1 us) after each falling edge of CLK, CLKD follows CLK after `CLKD_DELAY_US` (3 us), and a low EN clears the integrator and holds BIT low. Its numbers are the model's nominal line fits, block gains, residues, offset and comparator offset at tt and 1.2 V, in `benches/logic/bostra_top_parameters.svh`, which `python3 -m bostra.behavioural --blocks tests/cases/blocks_tt.json --out benches/logic/bostra_top_parameters.svh` writes from the block parameters of the nominal tt model run of the CI run on 9b87db6. Compile it with `benches/logic` on the include path, for example `iverilog -g2012 -I benches/logic benches/logic/bostra_top_behavioural.sv rtl/bostra_ctrl.sv your_bench.sv`. It leaves out noise, mismatch, the other corners, any dependence on the supply, and the start-up of the bias, so every instance reads as the nominal typical die at 1.2 V.
+
+`tests/test_behavioural.py`, part of `make test`, runs `bostra_ctrl` on the view in Icarus at 30, 37 and 44 C at each of the four lengths (`benches/logic/bostra_loop_tb.sv`) and requires the code, the bit of every cycle and the final integrator state to equal those of the model's loop without noise. It also checks that the parameter file matches what the generator writes, and that a 0.1 C shift, a doubled block gain and a residue of the wrong sign each change the 2048-cycle result.
+
 ### Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail a row that passes without it.
@@ -210,9 +218,9 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 ### Logic bench and flow
 
-`bostra/schedule.py` is the bit-true reference of the conversion schedule of `bostra_ctrl`, and the model runs its conversions with it. The `logic` bench (`make logic`, or `signoff sim signoff/bostra.toml logic --corner tt`) has it write vectors into the run folder, then runs `benches/logic/bostra_ctrl_tb.sv` in Icarus Verilog. The testbench drives clk and the other inputs in separate steps and compares d, v, sel, swap, int_rst, chop, code and done after every step, three times a cycle, and prints each mismatch and `failures = N`. The vectors cover the three lengths back to back, len sampled at cycle 0 only, bit streams of every density (all zeros and all ones among them), random streams from a fixed seed, en falling in cycle 0, between two edges and mid-conversion, and rst_n falling mid-conversion. A vector file that is missing, truncated or fails its checksum stops the bench. The reset test (`benches/logic/bostra_ctrl_reset_tb.sv`) asserts rst_n with every other input unknown, first with the clock stopped and then running, runs the wait and two conversions, and prints `unknown_outputs = N`, the number of outputs that held an unknown bit at any check.
+`bostra/schedule.py` is the bit-true reference of the conversion schedule of `bostra_ctrl`, and the model runs its conversions with it. The `logic` bench (`make logic`, or `signoff sim signoff/bostra.toml logic --corner tt`) has it write vectors into the run folder, then runs `benches/logic/bostra_ctrl_tb.sv` in Icarus Verilog. The testbench drives clk and the other inputs in separate steps and compares d, v, sel, swap, int_rst, chop, code and done after every step, three times a cycle, and prints each mismatch and `failures = N`. The vectors cover the four lengths back to back, len sampled at cycle 0 only, bit streams of every density (all zeros and all ones among them), random streams from a fixed seed, en falling in cycle 0, between two edges and mid-conversion, and rst_n falling mid-conversion. A vector file that is missing, truncated or fails its checksum stops the bench. The reset test (`benches/logic/bostra_ctrl_reset_tb.sv`) asserts rst_n with every other input unknown, first with the clock stopped and then running, runs the wait and two conversions, and prints `unknown_outputs = N`, the number of outputs that held an unknown bit at any check.
 
-`flow/run.sh` runs the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform on `rtl/bostra_ctrl.sv` through `finish`, into `build/flow` or the bench's own folder, and commits nothing of its output. It reads the RTL through the slang front end of Yosys and repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The clock tree uses clusters of at most 8 sinks and a buffer every 100 um, the routing tracks lie on a 0.48 by 0.42 um grid on Metal1 to Metal5 with a global routing layer adjustment of 0.3, and filler cells without decaps are placed before detailed routing. The constraints (`flow/constraint.sdc`) clock port clk with the 125 us period of CLKD and derate early paths by 0.95 and late paths by 1.05. bit_in arrives 0.8 to 4 us before the falling edge that samples it, the other inputs and the outputs get 20% of the period, and each output drives 10 fF. After routing the script times the routed design once at each corner with its extracted parasitics, and prints `violations` (detailed routing markers, antenna nets, and slew, capacitance and fanout violations at both corners), `setup_slack_ns` and `hold_slack_ns`. The flow's own `make lvs` is not used, because it fails as installed, and the platform's KLayout density markers are not counted (see the failures note on the flow).
+`flow/run.sh` runs the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform on `rtl/bostra_ctrl.sv` through `finish`, into `build/flow` or the bench's own folder, and commits nothing of its output. It reads the RTL through the slang front end of Yosys and repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The clock tree uses clusters of at most 8 sinks and a buffer every 40 um, the routing tracks lie on a 0.48 by 0.42 um grid on Metal1 to Metal5 with a global routing layer adjustment of 0.3, and filler cells without decaps are placed before detailed routing. The constraints (`flow/constraint.sdc`) clock port clk with the 125 us period of CLKD and derate early paths by 0.95 and late paths by 1.05. bit_in arrives 0.8 to 4 us before the falling edge that samples it, the other inputs and the outputs get 20% of the period, and each output drives 10 fF. After routing the script times the routed design once at each corner with its extracted parasitics, and prints `violations` (detailed routing markers, antenna nets, and slew, capacitance and fanout violations at both corners), `setup_slack_ns` and `hold_slack_ns`. The flow's own `make lvs` is not used, because it fails as installed, and the platform's KLayout density markers are not counted (see the failures note on the flow).
 
 ### CPU time
 
@@ -232,7 +240,7 @@ Each ngspice process runs on one thread. The times are the wall time of each run
 | logic | 1 | 5 min | 0.1 min |
 | flow | 1 | 5 min | 3.6 min |
 
-The whole CI run took 80.4 minutes (95.2 minutes on 7e09128, with conv at 86.2 minutes for the same iterations and the faults at 527 s): 4,371 s for the rows of `signoff/bostra.toml`, which end with the 256-cycle conversion, then 436 s for its planted faults, which signoff runs after the rows, then the tests. The faults had taken 1,311 s in the CI run on 41f9aaa, when each nominal model run of `bias_mirror_short` ran its charge transients one after another. The whole-circuit benches are the long ones. The circuit has about 735 MOS, 393 of them in the drawn array, whose models take most of the time (88% of the analysis of the power deck in that run), and a 16-cycle deck takes about 141,000 Newton iterations with the present settings, which keep the step short through every fast edge of the clock generator. The attempts on the conversion time, the looser step controls among them, are in the failures note on whole-circuit numerics. conv stays above the 20 minutes of the plan and the 40 minutes aimed at, and CI above its 60 minutes, and both stand in `signoff/pending`.
+The whole CI run took 80.4 minutes (95.2 minutes on 7e09128, with conv at 86.2 minutes for the same iterations and the faults at 527 s): 4,371 s for the rows of `signoff/bostra.toml`, which end with the 256-cycle conversion, then 436 s for its planted faults, which signoff runs after the rows, then the tests. The faults had taken 1,311 s in the CI run on 41f9aaa, when each nominal model run of `bias_mirror_short` ran its charge transients one after another. The whole-circuit benches are the long ones. The circuit had about 735 MOS in that run, 393 of them in the drawn array, and their models took most of the time (88% of the analysis of the power deck). The block switch cell has since been redrawn with 9 MOS against 16, which leaves 221 in the array and took a quarter off the analysis time of the power deck (failures note on whole-circuit numerics), and a 16-cycle deck takes about 141,000 Newton iterations with the present settings, which keep the step short through every fast edge of the clock generator. The attempts on the conversion time, the looser step controls among them, are in the failures note on whole-circuit numerics. conv stays above the 20 minutes of the plan and the 40 minutes aimed at, and CI above its 60 minutes, and both stand in `signoff/pending`.
 
 ## Documents
 
