@@ -30,7 +30,9 @@ LOGIC_DELAY_US = 3.0
 TRANSIENT_BITS = (0, 1, 0)
 MEASURED = {1: 1, 0: 2}
 FIRST_RISE_US = 1000.0
-RAMP_US = 10.0
+# with a 10 us ramp the charge transient of the agreement run at ss_cold and 37 C stopped 2.1 us in, with
+# "timestep too small" at the small PTAT transistor, once the array's switch cell had its series hold
+RAMP_US = 20.0
 # the step may grow to 10 us while the bias settles; after each clock edge the clock source carries
 # points through the phase edges and the logic clock delay, where the whole-circuit decks need 1 us
 MAX_STEP_US = 10.0

@@ -267,6 +267,8 @@ Where the time goes was measured once more on the 16-cycle power deck at tt, fro
 
 That cell is now redrawn with 9 MOS against 16. D drives one inverter for the delta-VBE switch, V gates the T switch directly, and the idle hold is a series pair of p devices gated by V and D, which conducts only while both are low, so no decode gate is needed. Its on-conductance is 1.3 uS against 11.2 uS, which settles an idle block's 180 fF plate in about 0.15 us of the 62 us half cycle, and the on and off pattern of every mode in both phases is that of the old cell (a scratch deck of both cells at tt). The array has 221 MOS against 389. On the 16-cycle power deck at tt, the two cells run side by side, the analysis took 388.7 CPU s against 517.1 s, with 144,341 iterations against 141,302, code 5 against 5.118 predicted (5.113 with the old cell), VBE 522.27 mV, delta-VBE 47.445 mV and 1.173 uW against 1.176 uW (``signoff sim signoff/bostra.toml power --corner tt`` on copies of the working tree of d55fef9 with each cell). An iteration costs 26% less, which would bring conv to about 55 minutes, still above the 40 of the aim.
 
+In the CI run on 209daec, the first with that cell, the model's charge transient of the agreement bench at ss_cold and 37 C stopped 2.14 us into its 10 us supply ramp, with "timestep too small" at ``xbias.xqs1``, and model_agreement had no value there. Every other row passed, and conv took 3,938 s of analysis (1,088,997 iterations), code 140 against 140.204. The same deck ran through with a 20 us ramp, and with a tenfold gmin or a 1e12 ohm shunt on every node, which were not kept because they load the diode lines, and with a step cap of 1 us it stopped as before. The model's decks now ramp the supply over 20 us, long before their first transfer at 1 ms.
+
 The bench that meters the supply current of each block (``benches/power_blocks.sp``) first put a 0 V source in the VDDA branch of each block. At tt its 16-cycle conversion reached the bench's 30-minute limit, and a second run had not ended after 29 CPU minutes when it was stopped, where the same deck without meters takes 6.5. The cause was not found, because the run stops without a log of its steps. With a 1 ohm resistor as the meter, read through its current, it ran like the power deck, and the meters drop about 1 uV.
 
 OTA
