@@ -443,7 +443,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - deg
      - schematic
      - CI run on 9b87db6
-   * - Alpha error of the array, over a BDWA cycle
+   * - Ratio error of the array over a BDWA cycle (delta-VBE to VBE charge of each bit value against 108:9 and 90:10, the worse of the two)
      - 10 mismatch samples at each corner
      - 
      - 
@@ -451,7 +451,7 @@ VDDA = VDDD = 1.1 to 1.3 V. The three corners are tt (1.2 V, 27 C), ss_cold (slo
      - %
      - extracted array
      - CI run on 9b87db6
-   * - Alpha error of the array alone, TOP on one integrating capacitor
+   * - Ratio error of the array alone over a BDWA cycle, the same ratios, TOP on one integrating capacitor
      - 10 mismatch samples at each corner
      - 
      - 

@@ -173,3 +173,7 @@ The netlists, the model, the benches and the layout were read again after the CI
      - minor
      - LINE_H is driven through 20 ohm, as LINE_Z, because the gains stand for the charge of a settled phase 2.
      - ``alpha_error`` at tt without mismatch, 0.0341% before and 0.0178% after (``signoff sim signoff/bostra.toml array --corner tt --samples 0`` on cdbfba9 and 8d263cf)
+   * - The datasheet and README called the array's figure alpha error, which reads as the pre-gain's difference ratio against 18.
+     - minor
+     - Both name the ratio: each bit value's delta-VBE to VBE charge against 108:9 and 90:10.
+     - datasheet and README tables

@@ -43,8 +43,8 @@ Every row below comes from the CI run on 9b87db6. In that run `bostra_array` was
 | cmfb_phase_margin (worst integrator phase) | at least 55 deg | 80.6 | 82.4 | 76.3 | 39% | ota_loop |
 | bias_loop_phase_margin | at least 55 deg | 73.9 | 75.6 | 72.4 | 32% | bias_loop |
 | bias_startup (within 1% of final current after a 100 us ramp) | at most 1 ms | 0.079 | 0.100 | 0.098 | 90% | startup |
-| alpha_error (worst of 10 mismatch samples, extracted array with the integrator) | at most 0.1% | 0.0268 | 0.0266 | 0.0240 | 73% | array |
-| alpha_error of `signoff/array.toml` (worst of 10 mismatch samples, extracted array alone) | at most 0.1% | 0.0294 | 0.0289 | 0.0233 | 71% | array_alone |
+| alpha_error (ratio error of the array over a BDWA cycle: delta-VBE to VBE charge of each bit value against 108:9 and 90:10, the worse of the two; worst of 10 mismatch samples, extracted array with the integrator) | at most 0.1% | 0.0268 | 0.0266 | 0.0240 | 73% | array |
+| alpha_error of `signoff/array.toml` (ratio error of the array over a BDWA cycle: delta-VBE to VBE charge of each bit value against 108:9 and 90:10, the worse of the two; worst of 10 mismatch samples, extracted array alone) | at most 0.1% | 0.0294 | 0.0289 | 0.0233 | 71% | array_alone |
 | core_line_error (own row) | at most 10 uV | 0.210 | 0.743 | 0.777 | 92% | core |
 | comparator_decisions (own row) | 0 wrong | 0 | 0 | 0 | limit 0 | comparator |
 | comparator_bit_changes (own row) | at most 1 change | 1 | 1 | 1 | 0% (one change a cycle is the design) | comparator |
